@@ -1,0 +1,43 @@
+* algtick negative resistance at 32.768 kHz, regulator at start-up current
+.include netlist/algtick_core.spice
+.include benches/crystal.spice
+
+vdd vdd 0 {vdd}
+vxo vss_xo 0 0
+xref vdd iref reference_source
+xdut vdd 0 vss_xo xi xo iref ready clk clk_sq algtick_core
+vready ready 0 0
+xload clk_q clk 0 vdd vdd 0 sg13g2_dfrbpq_1
+xshunt xi xo crystal_shunt
+xpins xi xo 0 crystal_pins
+
+* test current in place of the motional arm
+iarm xo xi dc 0 ac 1
+
+.control
+op
+let core_na = i(vxo) * 1e9
+let xi_dc = v(xi)
+let vcn = v(xdut.vcn)
+let vcp = v(xdut.vcp)
+echo "core_start_na = $&core_na"
+echo "xi_dc_v = $&xi_dc"
+echo "vcn_v = $&vcn"
+echo "vcp_v = $&vcp"
+ac lin 1 32768 32768
+let z = v(xi) - v(xo)
+let rneg_kohm = -real(z) / 1e3
+let load = -1 / (2 * pi * 32768 * imag(z)) - 1.3e-12
+let load_active_pf = load * 1e12
+echo "rneg_kohm = $&rneg_kohm"
+echo "load_active_pf = $&load_active_pf"
+
+* passive load with the supply off, so M1 adds no gm
+alter vdd dc = 0
+op
+ac lin 1 32768 32768
+let zp = v(xi) - v(xo)
+let loadp = (-1 / (2 * pi * 32768 * imag(zp)) - 1.3e-12) * 1e12
+echo "load_pf = $&loadp"
+.endc
+.end

@@ -1,0 +1,110 @@
+"""Driven search for the steady amplitude: the arm is replaced by a sinusoidal current."""
+import math
+
+import numpy as np
+
+import measure
+import spice
+
+TARGET_OHM = 70e3
+WINDOW = 10
+SETTLE_LIMIT = 0.25e-3
+SLOW_NODES = ("xi", "xo", "xdut.ia", "xdut.xreg.ga")
+
+
+def testbench(settings, arm_lines, logic_lines=None):
+    lines = [
+        "vdd vdd 0 {vdd}",
+        "vxo vss_xo 0 0",
+        "xref vdd iref reference_source",
+        "xdut vdd 0 vss_xo xi xo iref ready clk clk_sq algtick_core",
+        "xshunt xi xo crystal_shunt",
+        "xpins xi xo 0 crystal_pins",
+        "xload clk_q clk 0 vdd vdd 0 sg13g2_dfrbpq_1",
+    ]
+    lines += logic_lines if logic_lines else ["vready ready 0 0"]
+    lines += arm_lines
+    return "\n".join(lines) + "\n"
+
+
+def rest_state(settings):
+    """Operating point with no oscillation: every node, for presets and shifts."""
+    deck = spice.preamble(settings, "algtick rest state") + testbench(settings, [])
+    deck += ".control\nop\nprint all\n.endc\n.end\n"
+    return spice.node_voltages(spice.run(settings, "rest", deck))
+
+
+def driven(settings, current, presets, nodes, periods, tag):
+    """Transient with the arm driven at `current` amplitude; waveforms and the final node voltages."""
+    deck = spice.preamble(settings, f"algtick driven at {current:.4g} A")
+    deck += testbench(settings, [f"iarm xo xi dc 0 sin(0 {current:.6e} {spice.FREQUENCY})"])
+    deck += "".join(f".ic v({node})={value:.6f}\n" for node, value in presets.items())
+    deck += ".options method=gear reltol=1e-4 abstol=1e-13 gmin=1e-15 itl4=100\n"
+    step = spice.PERIOD / 200
+    saved = ["v(xi)", "v(xo)", "v(xdut.ia)", "v(xdut.xreg.ga)", "i(vdd)", "i(vxo)"]
+    last = "\n".join(f"print v({node})[length(time)-1]" for node in nodes)
+    deck += (f".control\ntran {step:.4e} {periods * spice.PERIOD:.6e} 0 {step:.4e}\n"
+             f"set wr_singlescale\nset wr_vecnames\n"
+             f"wrdata {tag}.txt {' '.join(saved)}\n{last}\n.endc\n.end\n")
+    log = spice.run(settings, tag, deck)
+    waves = measure.read_wrdata(settings["dir"] / f"{tag}.txt", saved)
+    final = {}
+    for node in nodes:
+        final[node] = spice.values(log, [f"v({node})[length(time)-1]"])[f"v({node})[length(time)-1]"]
+    return waves, final
+
+
+def evaluate(settings, current, presets, nodes, tag, periods=30, runs=8):
+    """Large-signal negative resistance at one drive current, run on until the slow nodes settle.
+
+    Each run starts from the last one's final state, which sits at a whole number of drive
+    periods, so the runs join into one record. The slow nodes count as settled when their
+    mean moves by less than SETTLE_LIMIT from one five-period window to the next.
+    """
+    for attempt in range(runs):
+        waves, final = driven(settings, current, presets, nodes, periods, f"{tag}_{attempt}")
+        time = waves["time"]
+        drift = {}
+        for node in ("xi", "xdut.ia"):
+            means = measure.window_means(time, waves[f"v({node})"], spice.PERIOD, 5)
+            drift[node] = means[2] - means[1]
+        presets = dict(final)
+        if max(abs(value) for value in drift.values()) < SETTLE_LIMIT:
+            break
+    else:
+        raise RuntimeError(f"slow nodes still drift at {current:.4g} A after {runs * periods} periods: {drift}")
+
+    window = time >= time[-1] - WINDOW * spice.PERIOD - 1e-12
+    impedance = measure.driven_impedance(time, waves["v(xi)"] - waves["v(xo)"], current,
+                                         spice.FREQUENCY, WINDOW)
+    _, envelope = measure.cycle_envelope(time[window], waves["v(xi)"][window], spice.FREQUENCY)
+    return {
+        "rneg": -impedance.real,
+        "gate_pp": 2 * float(np.mean(envelope)),
+        "waves": waves,
+        "final": final,
+        "drift": drift,
+        "periods": (attempt + 1) * periods,
+    }
+
+
+def steady_amplitude(settings, start_current=0.35e-6):
+    """Drive current at which the settled negative resistance is 70 kohm."""
+    rest = rest_state(settings)
+    nodes = sorted(rest)
+    presets = {node: rest[node] for node in ("xi", "xo", "xdut.ia", "xdut.xreg.ga")}
+    results = {}
+
+    def rneg_at(current_ua):
+        # each step starts from the state that the nearest earlier step settled to
+        start = presets
+        if results:
+            nearest = min(results, key=lambda done: abs(done - current_ua))
+            start = results[nearest]["final"]
+        result = evaluate(settings, current_ua * 1e-6, start, nodes, f"drive{len(results)}")
+        results[current_ua] = result
+        return result["rneg"]
+
+    root, points = measure.secant(rneg_at, start_current * 1e6, start_current * 1.4e6,
+                                  TARGET_OHM, 1.5e3, 8, bracket=(0.02, 5.0))
+    return rest, results[root], root * 1e-6, points

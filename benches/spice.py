@@ -1,0 +1,107 @@
+"""Deck assembly and ngspice runs for the command benches."""
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+FREQUENCY = 32768.0
+PERIOD = 1.0 / FREQUENCY
+LM = 7866.40
+CM = 3.0e-15
+RM = 70e3
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+def context():
+    """Corner settings that signoff hands a command bench."""
+    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_CORNER")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise SystemExit(f"not run by signoff: {', '.join(missing)} unset")
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        if not Path(os.environ[name]).is_file():
+            raise SystemExit(f"{name} names no file: {os.environ[name]}")
+    return {
+        "dir": Path(os.environ["SIGNOFF_DIR"]),
+        "header": os.environ["SIGNOFF_HEADER"],
+        "netlist": os.environ["SIGNOFF_NETLIST"],
+        "vdd": float(os.environ["SIGNOFF_VDD"]),
+        "corner": os.environ["SIGNOFF_CORNER"],
+    }
+
+
+def preamble(settings, title):
+    return "\n".join([
+        f"* {title}",
+        f".include {settings['header']}",
+        f".include {settings['netlist']}",
+        f".include {ROOT}/netlist/algtick_core.spice",
+        f".include {ROOT}/benches/crystal.spice",
+        "",
+    ])
+
+
+RETRY_OPTIONS = ".options method=gear reltol=2e-4 abstol=1e-13 gmin=1e-15 itl4=200 rshunt=1e12"
+
+
+def run(settings, name, deck, retry=True):
+    """Run one deck in the bench's folder and return its output; any ngspice error raises.
+
+    A transient that stops on a too small time step is run once more with looser
+    options, because the kit's MOS models stall now and then at the squarer's edges.
+    """
+    try:
+        return _run_once(settings, name, deck)
+    except RuntimeError as error:
+        if not retry or "timestep too small" not in str(error).lower() or ".options" not in deck:
+            raise
+        print(f"{name}: {error}; rerun with {RETRY_OPTIONS}", file=sys.stderr)
+        lines = [RETRY_OPTIONS if line.startswith(".options") else line for line in deck.splitlines()]
+        return _run_once(settings, f"{name}_retry", "\n".join(lines) + "\n")
+
+
+def _run_once(settings, name, deck):
+    folder = settings["dir"]
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(log)
+    fatal = [line for line in log.splitlines()
+             if re.search(r"\berror\b|timestep too small|singular matrix|aborted", line, re.I)
+             and "no error" not in line.lower()]
+    if result.returncode != 0 or fatal:
+        detail = fatal[0] if fatal else f"exit code {result.returncode}"
+        raise RuntimeError(f"ngspice failed on {path}: {detail}")
+    return log
+
+
+def values(log, names):
+    """Figures printed as 'name = number'; a missing one raises."""
+    found = {}
+    for line in log.splitlines():
+        match = re.match(rf"^\s*([\w.()\[\]#-]+)\s*=\s*({NUMBER})\s*$", line)
+        if match:
+            found[match.group(1).lower()] = float(match.group(2))
+    missing = [name for name in names if name.lower() not in found]
+    if missing:
+        raise RuntimeError(f"ngspice printed no value for {', '.join(missing)}")
+    return {name: found[name.lower()] for name in names}
+
+
+def node_voltages(log):
+    """Node voltages from 'print all' after an operating point, inner device nodes left out."""
+    nodes = {}
+    for line in log.splitlines():
+        match = re.match(rf"^\s*([\w.]+)\s*=\s*({NUMBER})\s*$", line)
+        if match and "#" not in match.group(1):
+            nodes[match.group(1)] = float(match.group(2))
+    if not nodes:
+        raise RuntimeError("no node voltages in the operating point")
+    return nodes
+
+
+def figure(name, value, digits=4):
+    print(f"{name} = {value:.{digits}g}", flush=True)
