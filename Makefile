@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all venv schematics netlist logic luts test steady signoff clean
 
-all: venv schematics netlist logic
+all: venv schematics netlist logic luts
 
 venv: $(VENV)/.done
 
@@ -47,3 +47,4 @@ clean:
 	rm -rf build
 
 include tools/luts.mk
+include rtl/logic.mk

@@ -11,10 +11,11 @@ xload clk_q clk 0 vdd vdd 0 sg13g2_dfrbpq_1
 xshunt xi xo crystal_shunt
 xpins xi xo 0 crystal_pins
 
-* reset released at 10 us through a kit inverter; COUNT = 8192 never releases in 200 cycles
-vrstb rst_b 0 pwl(0 {vdd} 10u {vdd} 10.005u 0)
+* reset pulse from 2 to 10 us through a kit inverter; COUNT = 8192 never releases in 200 cycles
+vrstb rst_b 0 pwl(0 0 2u 0 2.005u {vdd} 10u {vdd} 10.005u 0)
 xrstinv rst_n rst_b vdd 0 sg13g2_inv_1
 xlogic clk_sq rst_n ready vdd 0 clk_ready_count8192
+.model clk_ready_vvp8192 d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/clk_ready_8192.vvp"]
 
 * arm charged for about 1 mV at the gate, from the ratio of load to motional capacitance
 xarm xi xo crystal_arm_preset vcm0=3.0

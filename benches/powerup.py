@@ -32,8 +32,8 @@ def transient(settings, tag, supply, presets):
     body = search.testbench(settings, []).replace("vdd vdd 0 {vdd}", f"vdd vdd 0 {supply}")
     deck += body
     deck += "".join(f".ic v({node})={value:.6f}\n" for node, value in presets.items())
-    deck += ".options method=gear reltol=1e-4 abstol=1e-13 gmin=1e-15 itl4=100\n"
-    deck += (f".control\ntran 1u {END} 0 2m uic\nset wr_singlescale\nset wr_vecnames\n"
+    deck += ".options method=gear reltol=1e-4 abstol=1e-13 gmin=1e-15 itl4=100 chgtol=1e-16\n"
+    deck += (f".control\ntran 1u {END} 0 5u uic\nset wr_singlescale\nset wr_vecnames\n"
              f"wrdata {tag}.txt i(vxo) v(xi) v(xdut.ia) v(xdut.vbp)\n.endc\n.end\n")
     spice.run(settings, tag, deck)
     waves = measure.read_wrdata(settings["dir"] / f"{tag}.txt", ["i(vxo)", "v(xi)"])

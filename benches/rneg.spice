@@ -24,6 +24,10 @@ echo "core_start_na = $&core_na"
 echo "xi_dc_v = $&xi_dc"
 echo "vcn_v = $&vcn"
 echo "vcp_v = $&vcp"
+let istart_na = @n.xdut.xbias.xns10.nsg13_lv_nmos[ids] * 1e9
+let isq_na = @n.xdut.xbias.xnqk.nsg13_lv_nmos[ids] * 1e9
+echo "istart_na = $&istart_na"
+echo "isq_na = $&isq_na"
 ac lin 1 32768 32768
 let z = v(xi) - v(xo)
 let rneg_kohm = -real(z) / 1e3

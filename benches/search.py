@@ -8,11 +8,16 @@ import spice
 
 TARGET_OHM = 70e3
 WINDOW = 10
-SETTLE_LIMIT = 0.25e-3
+SETTLE_LIMIT = 0.5e-3
+SETTLE_OHM = 500.0
 SLOW_NODES = ("xi", "xo", "xdut.ia", "xdut.xreg.ga")
+# xo's DC follows xi's through M1's full gain, so it is preset but not waited for
+SETTLED_NODES = ("xi", "xdut.ia")
 
 
-def testbench(settings, arm_lines, logic_lines=None):
+def testbench(settings, arm_lines, logic_lines=None, clock_load=False):
+    """Supply, reference, core, pins and C0 around the arm given; the kit flip-flop that
+    loads clk is left out where ready stays low and clk never moves."""
     lines = [
         "vdd vdd 0 {vdd}",
         "vxo vss_xo 0 0",
@@ -20,8 +25,9 @@ def testbench(settings, arm_lines, logic_lines=None):
         "xdut vdd 0 vss_xo xi xo iref ready clk clk_sq algtick_core",
         "xshunt xi xo crystal_shunt",
         "xpins xi xo 0 crystal_pins",
-        "xload clk_q clk 0 vdd vdd 0 sg13g2_dfrbpq_1",
     ]
+    if clock_load:
+        lines.append("xload clk_q clk 0 vdd vdd 0 sg13g2_dfrbpq_1")
     lines += logic_lines if logic_lines else ["vready ready 0 0"]
     lines += arm_lines
     return "\n".join(lines) + "\n"
@@ -39,8 +45,8 @@ def driven(settings, current, presets, nodes, periods, tag):
     deck = spice.preamble(settings, f"algtick driven at {current:.4g} A")
     deck += testbench(settings, [f"iarm xo xi dc 0 sin(0 {current:.6e} {spice.FREQUENCY})"])
     deck += "".join(f".ic v({node})={value:.6f}\n" for node, value in presets.items())
-    deck += ".options method=gear reltol=1e-4 abstol=1e-13 gmin=1e-15 itl4=100\n"
-    step = spice.PERIOD / 200
+    deck += ".options method=gear reltol=1e-4 abstol=1e-13 gmin=1e-15 itl4=100 chgtol=1e-16\n"
+    step = spice.PERIOD / 100
     saved = ["v(xi)", "v(xo)", "v(xdut.ia)", "v(xdut.xreg.ga)", "i(vdd)", "i(vxo)"]
     last = "\n".join(f"print v({node})[length(time)-1]" for node in nodes)
     deck += (f".control\ntran {step:.4e} {periods * spice.PERIOD:.6e} 0 {step:.4e}\n"
@@ -54,29 +60,45 @@ def driven(settings, current, presets, nodes, periods, tag):
     return waves, final
 
 
-def evaluate(settings, current, presets, nodes, tag, periods=30, runs=8):
+def evaluate(settings, current, presets, nodes, tag, periods=20, runs=8):
     """Large-signal negative resistance at one drive current, run on until the slow nodes settle.
 
     Each run starts from the last one's final state, which sits at a whole number of drive
-    periods, so the runs join into one record. The slow nodes count as settled when their
-    mean moves by less than SETTLE_LIMIT from one five-period window to the next.
+    periods, so the runs join into one record. The DC of the slow nodes approaches its end
+    value geometrically, so after three runs that show it the presets jump to the value that
+    the three extrapolate to. The nodes count as settled when their means over the last ten
+    periods of two runs differ by less than SETTLE_LIMIT.
     """
+    history = {node: [] for node in SLOW_NODES}
+    resistance = []
     for attempt in range(runs):
         waves, final = driven(settings, current, presets, nodes, periods, f"{tag}_{attempt}")
         time = waves["time"]
-        drift = {}
-        for node in ("xi", "xdut.ia"):
-            means = measure.window_means(time, waves[f"v({node})"], spice.PERIOD, 5)
-            drift[node] = means[2] - means[1]
+        for node in SLOW_NODES:
+            history[node].append(measure.window_means(time, waves[f"v({node})"], spice.PERIOD, 10, 1)[0])
+        impedance = measure.driven_impedance(time, waves["v(xi)"] - waves["v(xo)"], current,
+                                             spice.FREQUENCY, WINDOW)
+        resistance.append(-impedance.real)
         presets = dict(final)
-        if max(abs(value) for value in drift.values()) < SETTLE_LIMIT:
+        if attempt == 0:
+            continue
+        drift = {node: history[node][-1] - history[node][-2] for node in SETTLED_NODES}
+        change = resistance[-1] - resistance[-2]
+        if max(abs(value) for value in drift.values()) < SETTLE_LIMIT and abs(change) < SETTLE_OHM:
             break
+        if attempt >= 2:
+            for node, values in history.items():
+                try:
+                    target = measure.settled_value(values[-3:])
+                except ValueError:
+                    continue
+                presets[node] = final[node] + target - values[-1]
+                values[-1] = target
     else:
-        raise RuntimeError(f"slow nodes still drift at {current:.4g} A after {runs * periods} periods: {drift}")
+        raise RuntimeError(f"slow nodes still drift at {current:.4g} A after {runs * periods} periods: "
+                           f"{drift}, negative resistance moved {change:.0f} ohm in the last run")
 
     window = time >= time[-1] - WINDOW * spice.PERIOD - 1e-12
-    impedance = measure.driven_impedance(time, waves["v(xi)"] - waves["v(xo)"], current,
-                                         spice.FREQUENCY, WINDOW)
     _, envelope = measure.cycle_envelope(time[window], waves["v(xi)"][window], spice.FREQUENCY)
     return {
         "rneg": -impedance.real,
@@ -88,11 +110,23 @@ def evaluate(settings, current, presets, nodes, tag, periods=30, runs=8):
     }
 
 
-def steady_amplitude(settings, start_current=0.35e-6):
+# seeds from the schematic's own searches (amplitude bench): the drive current, and the DC
+# shifts of xi, xo and ia from their rest values at the steady amplitude
+SEED_CURRENT = {"tt": 0.56e-6, "slow_cold": 0.48e-6, "fast_hot": 0.83e-6}
+SEED_SHIFT = {
+    "tt": {"xi": -0.087, "xo": -0.110, "xdut.ia": -0.113, "xdut.xreg.ga": -0.113},
+    "slow_cold": {"xi": -0.107, "xo": -0.105, "xdut.ia": -0.107, "xdut.xreg.ga": -0.107},
+    "fast_hot": {"xi": -0.018, "xo": -0.062, "xdut.ia": -0.088, "xdut.xreg.ga": -0.088},
+}
+
+
+def steady_amplitude(settings):
     """Drive current at which the settled negative resistance is 70 kohm."""
+    start_current = SEED_CURRENT.get(settings["corner"], SEED_CURRENT["tt"])
+    shift = SEED_SHIFT.get(settings["corner"], SEED_SHIFT["tt"])
     rest = rest_state(settings)
     nodes = sorted(rest)
-    presets = {node: rest[node] for node in ("xi", "xo", "xdut.ia", "xdut.xreg.ga")}
+    presets = {node: rest[node] + shift[node] for node in SLOW_NODES}
     results = {}
 
     def rneg_at(current_ua):
@@ -105,6 +139,6 @@ def steady_amplitude(settings, start_current=0.35e-6):
         results[current_ua] = result
         return result["rneg"]
 
-    root, points = measure.secant(rneg_at, start_current * 1e6, start_current * 1.4e6,
+    root, points = measure.secant(rneg_at, start_current * 1e6, start_current * 1.08e6,
                                   TARGET_OHM, 1.5e3, 8, bracket=(0.02, 5.0))
     return rest, results[root], root * 1e-6, points

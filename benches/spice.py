@@ -43,7 +43,7 @@ def preamble(settings, title):
     ])
 
 
-RETRY_OPTIONS = ".options method=gear reltol=2e-4 abstol=1e-13 gmin=1e-15 itl4=200 rshunt=1e12"
+RETRY_OPTIONS = ".options method=gear reltol=2e-4 abstol=1e-13 gmin=1e-15 itl4=200 chgtol=1e-16"
 
 
 def run(settings, name, deck, retry=True):

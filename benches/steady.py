@@ -17,23 +17,30 @@ MEASURED = 16
 RESET_RELEASE = 1.5
 
 
-def logic_lines(count_build):
+def logic_lines(count):
+    """clk_ready from its COUNT build, reset by a pulse through a kit inverter.
+
+    The reset is a pulse rather than a level from time zero, because the registers only
+    leave their unknown state on an edge of rst_n.
+    """
+    release = RESET_RELEASE * spice.PERIOD
     return [
-        "vrstb rst_b 0 pwl(0 {vdd} %.6e {vdd} %.6e 0)" % (RESET_RELEASE * spice.PERIOD,
-                                                        RESET_RELEASE * spice.PERIOD + 5e-9),
+        "vrstb rst_b 0 pwl(0 0 1u 0 1.005u {vdd} %.6e {vdd} %.6e 0)" % (release, release + 5e-9),
         "xrstinv rst_n rst_b vdd 0 sg13g2_inv_1",
-        f"xlogic clk_sq rst_n ready vdd 0 {count_build}",
+        f"xlogic clk_sq rst_n ready vdd 0 clk_ready_count{count}",
+        f'.model clk_ready_vvp{count} d_cosim simulation="ivlng" '
+        f'sim_args=["{spice.ROOT}/build/logic/clk_ready_{count}.vvp"]',
     ]
 
 
-def whole_circuit(settings, current, final, count_build, periods):
+def whole_circuit(settings, current, final, count, periods):
     charge = current / (2 * np.pi * spice.FREQUENCY * spice.CM)
     deck = spice.preamble(settings, "algtick whole circuit at the steady amplitude")
     deck += f".include {spice.ROOT}/benches/clk_ready_cosim.spice\n"
     deck += search.testbench(settings, [f"xarm xi xo crystal_arm_preset vcm0={charge:.6e}"],
-                             logic_lines(count_build))
+                             logic_lines(count), clock_load=True)
     deck += "".join(f".ic v({node})={value:.6f}\n" for node, value in final.items())
-    deck += ".options method=trap reltol=1e-4 abstol=1e-13 gmin=1e-15 itl4=100\n"
+    deck += ".options method=trap reltol=1e-4 abstol=1e-13 gmin=1e-15 itl4=100 chgtol=1e-16\n"
     step = spice.PERIOD / 400
     saved = ["v(xi)", "v(xo)", "v(clk)", "v(clk_sq)", "v(ready)", "v(xdut.ia)", "i(vdd)"]
     deck += (f".control\ntran {step:.4e} {periods * spice.PERIOD:.6e} 0 {step:.4e}\n"
@@ -54,7 +61,7 @@ def main():
     vdd = settings["vdd"]
     rest, result, current, points = search.steady_amplitude(settings)
     periods = LEAD + 12 + MEASURED + 2
-    waves = whole_circuit(settings, current, result["final"], "clk_ready_count8", periods)
+    waves = whole_circuit(settings, current, result["final"], 8, periods)
     time = waves["time"]
 
     rising, _ = measure.crossings(time, waves["v(ready)"], vdd / 2)

@@ -1,0 +1,63 @@
+Design failures
+===============
+
+Each entry names the run that showed the failure. All runs so far are on the schematic.
+
+Gate bias rectified by the drain's harmonics
+   The first gate-bias element was an anti-series NMOS pair with its gates at a fixed
+   replica voltage. Its conduction follows the lower terminal exponentially, and xo carries
+   a large second harmonic from M1's current pulses. At the steady amplitude xo sat 70 mV
+   above xi and xi - xo was positive 37% of each period, outside the duty limit.
+   Fixed by the steering servo described in the design review (C2).
+   Run: ``amplitude`` at tt, waveforms of its driven steps.
+
+Servo mirror starved of drain voltage
+   The first servo was a five-transistor OTA with an NMOS mirror of 1/4 um. At 1 nA the
+   kit's low-threshold NMOS diode sits at a few tens of millivolts, below 4 UT, so the
+   mirror's gain was 2.3 and the balance point moved to 30% duty. The wide NMOS pair that
+   followed lifted the tail above xi and starved the pulling device in the same way.
+   Fixed by a PMOS steering pair and a sink from a short NMOS diode, which sits at 0.18 to
+   0.36 V at 1 nA.
+   Run: DC sweep of the servo current against xo - xi at tt, slow_cold and fast_hot.
+
+Coupling to MA lost in R1's substrate capacitance
+   R1 of 30 Mohm of rhigh loads MA's gate with about 0.5 pF. With Cc at 0.7 pF, MA saw 58%
+   of the gate swing and the regulator cut the core current by only 22% at the steady
+   amplitude. Fixed by R1 = 12 Mohm and Cc = 1.7 pF, which keep R1 Cc at 20 us.
+   Run: ``amplitude`` at tt.
+
+Regulator ringing with the gate held
+   With R1 = 30 Mohm the 5 mV gate step rang at 57% of its first peak; with R1 = 12 Mohm
+   and Cc = 1.7 pF it rings at 36%.
+   Run: ``reg_step`` at tt.
+
+Time step too small at the reference node
+   Driven transients stopped with a time step too small, reported at node iref, at the
+   squarer's switching instants. The same deck with the squarer replaced by a tie runs
+   through. ``benches/spice.py`` reruns such a deck once with looser options, and the
+   squarer is being changed at the cause.
+   Run: ``amplitude`` at slow_cold, step ``drive0_4``.
+
+Regulator branch in triode at fast_hot
+   MA's gate and drain share ia, which sits at 89 mV at rest at fast_hot. Regulation lowers
+   it by n UT ln I0(x), to 22 mV, where MA is in triode and the regulation law fails. The
+   steady gate amplitude was 651 mV, above the 500 mV limit. Open, listed in
+   ``signoff/pending``.
+   Run: ``amplitude`` at fast_hot.
+
+Lost vectors in the aux loop bench
+   Vectors assigned in one analysis's plot were no longer visible after the next analysis.
+   Results are now kept in the const plot, and an op runs before each setting of the bench
+   sink.
+   Run: ``aux_loop`` at tt.
+
+Squarer bias 25% high from drain-induced barrier lowering
+   The splitter's isq copy read 26.3 nA, because weak-inversion current in sg13_lv NMOS rises
+   about 25% from 0.15 to 0.75 V of drain voltage. A cascode that holds the copy at the
+   diode's drain voltage gives 20.7 to 21.9 nA.
+   Run: splitter check deck at tt, slow_cold and fast_hot.
+
+Aux amp margin at a 1:1 load
+   Matching the aux amp's NMOS load 1:1 cut the phase margin to 63 degrees and raised the
+   PO drop at slow_cold to 293 mV. The 2:1 load gives 74 degrees and 273 mV.
+   Run: ``aux_loop`` at tt and slow_cold.
