@@ -8,8 +8,8 @@ import spice
 
 TARGET_OHM = 70e3
 WINDOW = 10
-SETTLE_LIMIT = 0.5e-3
-SETTLE_OHM = 500.0
+SETTLE_LIMIT = 1e-3
+SETTLE_OHM = 1000.0
 SLOW_NODES = ("xi", "xo", "xdut.ia", "xdut.xreg.ga")
 # xo's DC follows xi's through M1's full gain, so it is preset but not waited for
 SETTLED_NODES = ("xi", "xdut.ia")
@@ -60,7 +60,7 @@ def driven(settings, current, presets, nodes, periods, tag):
     return waves, final
 
 
-def evaluate(settings, current, presets, nodes, tag, periods=20, runs=8):
+def evaluate(settings, current, presets, nodes, tag, periods=20, runs=12):
     """Large-signal negative resistance at one drive current, run on until the slow nodes settle.
 
     Each run starts from the last one's final state, which sits at a whole number of drive
@@ -107,12 +107,16 @@ def evaluate(settings, current, presets, nodes, tag, periods=20, runs=8):
         "final": final,
         "drift": drift,
         "periods": (attempt + 1) * periods,
+        "dc": {node: values[-1] for node, values in history.items()},
     }
 
 
 # seeds from the schematic's own searches (amplitude bench): the drive current, and the DC
 # shifts of xi, xo and ia from their rest values at the steady amplitude
 SEED_CURRENT = {"tt": 0.56e-6, "slow_cold": 0.48e-6, "fast_hot": 0.83e-6}
+# xi - xo at the drive's zero crossing is the reactance times the current; about 7 pF of load
+SEED_REACTANCE = -1 / (2 * math.pi * 32768.0 * 7e-12)
+SWINGING_NODES = ("xi", "xo", "xdut.xreg.ga")
 SEED_SHIFT = {
     "tt": {"xi": -0.087, "xo": -0.110, "xdut.ia": -0.113, "xdut.xreg.ga": -0.113},
     "slow_cold": {"xi": -0.107, "xo": -0.105, "xdut.ia": -0.107, "xdut.xreg.ga": -0.107},
@@ -130,11 +134,22 @@ def steady_amplitude(settings):
     results = {}
 
     def rneg_at(current_ua):
-        # each step starts from the state that the nearest earlier step settled to
-        start = presets
+        # a sine drive that starts at full amplitude leaves I / (w C) of DC on the pins unless
+        # the swing is preset too, so each step starts from the nearest earlier step's state
+        # with its swing scaled to the new current, the first from the seed's swing
         if results:
             nearest = min(results, key=lambda done: abs(done - current_ua))
-            start = results[nearest]["final"]
+            done = results[nearest]
+            start = dict(done["final"])
+            for node in SWINGING_NODES:
+                level = done["dc"][node]
+                start[node] = level + (done["final"][node] - level) * current_ua / nearest
+        else:
+            start = dict(presets)
+            swing = SEED_REACTANCE * current_ua * 1e-6 / 2
+            start["xi"] += swing
+            start["xo"] -= swing
+            start["xdut.xreg.ga"] += swing
         result = evaluate(settings, current_ua * 1e-6, start, nodes, f"drive{len(results)}")
         results[current_ua] = result
         return result["rneg"]

@@ -14,10 +14,10 @@ squarer bench: trip points, noise, skew, duty and supply current
 vdd vdd 0 {vdd}
 vddl vddl 0 {vdd}
 
-* bias current from a 20 nA sink with a finite output impedance
+* bias current from the 20 nA sink of the splitter, with its output resistance and line capacitance
 isq isq 0 20n
-rsq isq 0 10g
-csq isq 0 0.2p
+rsq isq 0 1g
+csq isq 0 0.5p
 
 * differential drive, slow triangle or tone, then the load capacitors of the core
 vcm cm 0 {cm}
@@ -81,7 +81,7 @@ print skew_us duty_pct isq_total_na
 alterparam tone=0
 alterparam hold=1
 reset
-dc vtone -0.01 0.04 0.0002
+dc vtone -0.02 0.08 0.0002
 let vhalf = v(vdd)[0]/2
 meas dc vbal when v(xdut.co)=$&vhalf fall=1
 alterparam vbias=$&vbal

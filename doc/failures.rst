@@ -61,3 +61,18 @@ Aux amp margin at a 1:1 load
    Matching the aux amp's NMOS load 1:1 cut the phase margin to 63 degrees and raised the
    PO drop at slow_cold to 293 mV. The 2:1 load gives 74 degrees and 273 mV.
    Run: ``aux_loop`` at tt and slow_cold.
+
+Driven search slowed by the drive's own DC offset
+   A sine current that starts at full amplitude puts I / (w C), about 0.4 V at tt, of DC
+   across the pins. The gate-bias servo then spent over a hundred periods removing it, and
+   the search ran out of runs before the slow nodes settled. Each search step now starts
+   with the pins preset to the swing that the drive will hold at its zero crossing.
+   Run: ``steady`` at tt, steps ``drive0_0`` to ``drive0_7``.
+
+Start-up current not needed at any corner
+   With the start-up sink cut (the planted fault ``no_start_current``), the regulator still
+   started from leakage after a supply ramp from zero at tt and at slow_cold, to the same
+   core current as the preset run. The fault is not caught by ``powerup`` and stays listed
+   as a miss. The sink stays in the design, because the leakage that starts the loop is not
+   a designed quantity.
+   Run: ``powerup`` at tt and slow_cold on a patched copy.
