@@ -24,6 +24,7 @@ def main():
     spice.figure("ma_gate_dc_shift_mv", 1e3 * (ga_dc - rest["xdut.xreg.ga"]))
     spice.figure("xo_minus_xi_dc_mv", 1e3 * (xo_dc - xi_dc))
     spice.figure("core_steady_na", 1e9 * float(np.mean(waves["i(vxo)"][window])))
+    spice.figure("cpu_s", spice.cpu_seconds())
 
 
 if __name__ == "__main__":

@@ -179,6 +179,7 @@ let value = splitter[2]
 echo "istart_na = $&value"
 let value = splitter[3]
 echo "isq_na = $&value"
+rusage time
 .endc
 
 .end

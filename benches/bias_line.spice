@@ -22,5 +22,6 @@ let high_na = core[length(core) - 1] * 1e9
 echo "line_pct = $&line_pct"
 echo "core_1v1_na = $&low_na"
 echo "core_1v3_na = $&high_na"
+rusage time
 .endc
 .end

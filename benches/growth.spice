@@ -26,5 +26,6 @@ tran 0.1u 6.1035m 0 0.1u
 set wr_singlescale
 set wr_vecnames
 wrdata growth.txt v(xi) v(xo)
+rusage time
 .endc
 .end

@@ -59,6 +59,7 @@ def main():
     if preset < floor:
         raise RuntimeError(f"preset run carries {preset:.3g} A, below a tenth of N UT ln(K)/RB ({floor:.3g} A)")
     spice.figure("start_pct", 100 * from_zero / preset)
+    spice.figure("cpu_s", spice.cpu_seconds())
 
 
 if __name__ == "__main__":

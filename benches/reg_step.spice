@@ -36,5 +36,6 @@ let peak_mv = 1e3 * larger
 echo "reg_ring_pct = $&ring_pct"
 echo "reg_peak_mv = $&peak_mv"
 echo "reg_residual_mv = $&settle_mv"
+rusage time
 .endc
 .end

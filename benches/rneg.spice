@@ -43,5 +43,6 @@ ac lin 1 32768 32768
 let zp = v(xi) - v(xo)
 let loadp = (-1 / (2 * pi * 32768 * imag(zp)) - 1.3e-12) * 1e12
 echo "load_pf = $&loadp"
+rusage time
 .endc
 .end

@@ -1,6 +1,7 @@
 """Deck assembly and ngspice runs for the command benches."""
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -105,3 +106,10 @@ def node_voltages(log):
 
 def figure(name, value, digits=4):
     print(f"{name} = {value:.{digits}g}", flush=True)
+
+
+def cpu_seconds():
+    """CPU time of this bench and of the simulations it ran."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime

@@ -42,6 +42,9 @@ cq q 0 2f
 * output held low for the noise analysis alone, open otherwise
 rhold clk_sq 0 {1e15/(1+1e14*hold)}
 
+* gear: trapezoidal integration stalls on the nanoampere nodes in some mismatch samples
+.option method=gear
+
 .control
 set wr_singlescale
 

@@ -91,6 +91,7 @@ def main():
     spice.figure("drift_xi_mv", 1e3 * drift_xi)
     spice.figure("drift_ia_mv", 1e3 * drift_ia)
     spice.figure("drift_gate_pp_pct", 100 * (envelope[-1] - envelope[0]) / envelope[0])
+    spice.figure("cpu_s", spice.cpu_seconds())
 
 
 if __name__ == "__main__":
