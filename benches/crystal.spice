@@ -1,7 +1,7 @@
 * crystal bench model: 32.768 kHz tuning fork, 7 pF load class
 * motional capacitance and load option as in the ACT 3 x 8 Series watch crystal datasheet
 * (Parameters Specification table: C1 3.0 fF typical, CL 7.0 pF option); ESR 70 kohm max and
-* C0 1.3 pF are the worst case of the small surface-mount packages of that class
+* C0 1.3 pF are the specification's figures, not that datasheet's
 * lm tunes the arm to 32.768 kHz with C0 plus the rated 7 pF load
 
 .subckt crystal_arm xi xo

@@ -8,7 +8,6 @@ squarer bench: trip points, noise, skew, duty and supply current
 .param ampdiff=0.2
 .param fx=32.768k
 .param vbias=0
-.param hold=0
 
 * supplies
 vdd vdd 0 {vdd}
@@ -39,25 +38,35 @@ xflop q clk_sq vddl vddl vddl 0 sg13g2_dfrbpq_1
 cclk clk 0 5f
 cq q 0 2f
 
-* output held low for the noise analysis alone, open otherwise
-rhold clk_sq 0 {1e15/(1+1e14*hold)}
-
-* gear: trapezoidal integration stalls on the nanoampere nodes in some mismatch samples
-.option method=gear
+* noise is taken at the balance of the latch, where the cross-coupled loads cancel part of
+* the diodes' conductance; the nodeset starts Newton there and the check below rejects a latched answer
+.nodeset v(xdut.pa)=0.25 v(xdut.pb)=0.25
 
 .control
 set wr_singlescale
 
-* slow triangle: trip points
+* slow triangle, 120 mV pp differential over 2 ms: trip points and edge count
 tran 100n 2m
 let vhalf = v(vdd)[0]/2
 let vdiff = v(xi)-v(xo)
-meas tran trip_up find vdiff when v(clk_sq)=$&vhalf rise=1
-meas tran trip_down find vdiff when v(clk_sq)=$&vhalf fall=1
-let hyst_pos_mv = trip_up*1000
-let hyst_neg_mv = -trip_down*1000
-print hyst_pos_mv hyst_neg_mv
-let hyst_min = min(hyst_pos_mv, hyst_neg_mv)
+* clk_sq is high while xi is above xo: it rises on the up ramp and falls on the down ramp
+meas tran trip_rise find vdiff when v(clk_sq)=$&vhalf rise=1
+meas tran trip_fall find vdiff when v(clk_sq)=$&vhalf fall=1 td=1m
+let trip_pos_mv = trip_rise*1000
+let trip_neg_mv = -trip_fall*1000
+* every crossing of mid-supply counts; one rise and one fall are expected, more is a runt pulse
+let high = v(clk_sq) gt vhalf
+let npts = length(high)
+let step = high[1,npts-1] - high[0,npts-2]
+let edges = mean(abs(step))*(npts-1)
+echo "sq_trip_pos_mv = $&trip_pos_mv"
+echo "sq_trip_neg_mv = $&trip_neg_mv"
+echo "sq_ramp_edges = $&edges"
+let hyst_min = trip_pos_mv
+if trip_neg_mv < trip_pos_mv
+  let hyst_min = trip_neg_mv
+end
+echo "sq_hyst_min_mv = $&hyst_min"
 set hyst_min = $&hyst_min
 
 * tone at 400 mV pp differential: skew and duty
@@ -78,27 +87,30 @@ meas tran idd avg i(vdd) from=edge_rise to=edge_next
 let skew_us = ((edge_rise - cross_rise) - (edge_fall - cross_fall))*1e6
 let duty_pct = 100*(edge_fall - edge_rise)/(edge_next - edge_rise)
 let isq_total_na = -idd*1e9
-print skew_us duty_pct isq_total_na
+echo "sq_skew_us = $&skew_us"
+echo "sq_duty_pct = $&duty_pct"
+echo "sq_supply_na = $&isq_total_na"
 
-* noise at the decision point: output held low, input where co crosses mid-supply
+* input noise at the balance of the latch, xi = xo, pa-pb as the output
 alterparam tone=0
-alterparam hold=1
-reset
-dc vtone -0.02 0.08 0.0002
-let vhalf = v(vdd)[0]/2
-meas dc vbal when v(xdut.co)=$&vhalf fall=1
-alterparam vbias=$&vbal
 reset
 op
-print v(xdut.co)
-noise v(xdut.co) vtone dec 20 100 1meg
+let unbalance_mv = 1000*abs(v(xdut.pa)-v(xdut.pb))
+echo "sq_balance_mv = $&unbalance_mv"
+if unbalance_mv > 20
+  echo "error: the operating point is latched, not balanced; no noise figure"
+  quit 1
+end
+noise v(xdut.pa,xdut.pb) vtone dec 20 10 10meg
 let output_rms = onoise_total
 set output_rms = $&output_rms
 setplot previous
 let gain_lf = onoise_spectrum[0]/inoise_spectrum[0]
 let noise_uv_rms = $output_rms/gain_lf*1e6
 let hyst_noise_ratio = $hyst_min*1000/noise_uv_rms
-print noise_uv_rms hyst_noise_ratio
+echo "sq_noise_uv_rms = $&noise_uv_rms"
+echo "sq_hyst_noise_ratio = $&hyst_noise_ratio"
+rusage time
 .endc
 
 .end
