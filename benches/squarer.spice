@@ -7,7 +7,7 @@ squarer bench: trip points, noise, skew, duty and supply current
 .param tone=0
 .param ampdiff=0.2
 .param fx=32.768k
-.param vbias=0
+.param servo=0
 
 * supplies
 vdd vdd 0 {vdd}
@@ -21,7 +21,8 @@ csq isq 0 0.5p
 * differential drive, slow triangle or tone, then the load capacitors of the core
 vcm cm 0 {cm}
 vramp dr 0 pwl(0 {-ramp} {tramp} {ramp} {2*tramp} {-ramp})
-vtone d dr dc {vbias} sin(0 {tone*ampdiff} {fx}) ac 1
+vtone d ds dc 0 sin(0 {tone*ampdiff} {fx}) ac 1
+eservo ds dr sf 0 1
 exis xis cm d 0 0.5
 exos xos cm d 0 -0.5
 rxi xis xi 20k
@@ -38,8 +39,11 @@ xflop q clk_sq vddl vddl vddl 0 sg13g2_dfrbpq_1
 cclk clk 0 5f
 cq q 0 2f
 
-* noise is taken at the balance of the latch, where the cross-coupled loads cancel part of
-* the diodes' conductance; the nodeset starts Newton there and the check below rejects a latched answer
+* balance servo for the noise analysis alone: it moves the input until pa = pb, the latch's unstable
+* middle point, and its 1e-7 Hz low-pass leaves the loop open at every noise frequency
+bservo sr 0 v={servo}*1000*(v(xdut.pa)-v(xdut.pb))
+rservo sr sf 1
+cservo sf 0 1e6
 .nodeset v(xdut.pa)=0.25 v(xdut.pb)=0.25
 
 .control
@@ -93,10 +97,13 @@ echo "sq_supply_na = $&isq_total_na"
 
 * input noise at the balance of the latch, xi = xo, pa-pb as the output
 alterparam tone=0
+alterparam servo=1
 reset
 op
 let unbalance_mv = 1000*abs(v(xdut.pa)-v(xdut.pb))
+let offset_mv = 1000*(v(xi)-v(xo))
 echo "sq_balance_mv = $&unbalance_mv"
+echo "sq_offset_mv = $&offset_mv"
 if unbalance_mv > 20
   echo "error: the operating point is latched, not balanced; no noise figure"
   quit 1
