@@ -48,3 +48,4 @@ clean:
 
 include tools/luts.mk
 include rtl/logic.mk
+include flow/flow.mk
