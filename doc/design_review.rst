@@ -78,9 +78,16 @@ Findings
      - Comparator noise can clock the ready counter before the crystal has started, since a
        10 mV offset can wipe out a 1 mV hysteresis.
      - major
-     - The squarer is budgeted at least 5 mV of hysteresis each way after mismatch and at
-       least six times its input noise from .noise.
-     - ``squarer`` bench, rows ``squarer_hysteresis`` and ``squarer_noise_ratio``.
+     - The squarer's hysteresis comes from cross-coupled loads beside its diode loads, at a
+       current ratio of 2, which gives 14 to 22 mV of xi - xo at the three corners. It is
+       held at 5 mV or more each way after mismatch and at six times or more the input
+       noise from .noise. First edges now come at about 10 mV of gate amplitude instead of
+       1 mV, which makes the time from first edge to half envelope shorter and the ready
+       flag later in the envelope, so COUNT = 8192 keeps its margin. The startup bench that
+       will show this on the model is not built yet.
+     - ``squarer`` at every corner with 30 mismatch samples at tt, rows
+       ``squarer_hysteresis``, ``squarer_noise_margin``, ``squarer_single_edges`` and
+       ``squarer_skew``.
    * - 4.2
      - With xi held, the regulator needs Cf above gB R1 Cc, which a 1 ms R1 Cc would make
        about 490 pF.
@@ -116,3 +123,9 @@ Changes made while building the first circuits
        of the gate swing, and the core current fell only from 311 to 243 nA at the steady
        amplitude (``amplitude`` at tt).
      - R1 is 12 Mohm and Cc 1.7 pF.
+   * - C4
+     - The first squarer switched an extra diode load in with clk_sq. The switches' gate
+       charge kicked pa the wrong way on every output edge, so clk_sq crossed mid-supply
+       three times on each slow edge (``squarer`` at tt).
+     - The hysteresis is static, from cross-coupled loads, and the bench counts the
+       crossings of each ramp (``squarer_single_edges``).

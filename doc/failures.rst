@@ -76,3 +76,26 @@ Start-up current not needed at any corner
    as a miss. The sink stays in the design, because the leakage that starts the loop is not
    a designed quantity.
    Run: ``powerup`` at tt and slow_cold on a patched copy.
+
+Runt pulses from a clock-switched hysteresis
+   The first squarer moved an extra diode load from one side to the other with clk_sq and
+   its inverse. On each output edge the switches' gate charge pushed pa the wrong way, and
+   clk_sq crossed mid-supply three times on a slow ramp, each time to the full rail. The
+   counter would have taken every runt as a clock edge. The hysteresis now comes from
+   cross-coupled loads, which are static, and the bench counts the crossings of each ramp.
+   Run: ``squarer`` at tt, slow triangle of 120 mV pp over 2 ms.
+
+Squarer hysteresis lost at fast_hot
+   The cross-coupled loads first had a width ratio of 0.64 um to 0.4 um at 24 um length. At
+   fast_hot the hysteresis fell from 11 mV to 3.6 mV. Two causes were found. The narrow-width
+   shift made the current ratio 1.37 in place of 1.6, and pa sat at 0.12 V, so the latch's
+   low side stayed in triode up to the trip. The loads are now 48 um long, with every finger
+   0.4 um wide and a ratio of 2, which gives 14.2 mV at fast_hot and 21.8 mV at tt.
+   Run: ``squarer`` at tt, fast_hot and slow_cold, and a width check deck at fast_hot.
+
+Squarer noise taken at a latched point
+   The .noise analysis was first run at the operating point that Newton found with xi equal
+   to xo. In 10 of 30 mismatch samples that point was one of the two latched states, and the
+   bench stopped. A DC-only servo now moves the input until pa equals pb, the latch's balance,
+   and its 1e-7 Hz low-pass leaves the loop open at every noise frequency.
+   Run: ``squarer`` at tt, 30 mismatch samples.
