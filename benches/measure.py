@@ -99,6 +99,11 @@ def read_wrdata(path, names):
         raise ValueError(f"{path}: header only, no data rows")
     table = np.array(rows)
 
+    # two solver points closer than the printed precision share one time stamp; the later is kept
+    if scale == "time" and len(table) > 1:
+        keep = np.append(table[1:, 0] != table[:-1, 0], True)
+        table = table[keep]
+
     lookup = {name.lower(): name for name in columns}
     result = {scale: table[:, 0]}
     for wanted in names:

@@ -71,11 +71,12 @@ Driven search slowed by the drive's own DC offset
 
 Start-up current not needed at any corner
    With the start-up sink cut (the planted fault ``no_start_current``), the regulator still
-   started from leakage after a supply ramp from zero at tt and at slow_cold, to the same
+   started from leakage after a supply ramp from zero at every corner, to the same
    core current as the preset run. The fault is not caught by ``powerup`` and stays listed
    as a miss. The sink stays in the design, because the leakage that starts the loop is not
    a designed quantity.
-   Run: ``powerup`` at tt and slow_cold on a patched copy.
+   Run: ``powerup`` at tt and slow_cold on a patched copy, and ``signoff run --only faults``
+   at all three corners.
 
 Runt pulses from a clock-switched hysteresis
    The first squarer moved an extra diode load from one side to the other with clk_sq and
@@ -99,3 +100,20 @@ Squarer noise taken at a latched point
    bench stopped. A DC-only servo now moves the input until pa equals pb, the latch's balance,
    and its 1e-7 Hz low-pass leaves the loop open at every noise frequency.
    Run: ``squarer`` at tt, 30 mismatch samples.
+
+Gate-bias servo lost in mismatch
+   The servo's sink mirror (MND, MNS) was a 0.15 um by 0.13 um pair. In 4 of 10 mismatch
+   samples of ``steady`` at tt the sink outweighed the 2I/5 tail, xi sat 0.67 V below xo, and
+   the squarer never toggled. In another sample xi spent 60% of the time above xo and the duty
+   cycle was 65%. The sink over the tail is the fraction of time that xi spends below xo, so
+   the pair is now 2 um by 32 um. A DC check deck over 30 seeds gives that ratio 0.503 with
+   1.2% sigma (3.6% with a 0.5 um by 8 um pair). ``steady`` now gives 49.3% to 56.2% over its
+   10 samples.
+   Run: ``signoff run --only faults`` (its clean baseline, steady at tt with 10 samples), then
+   ``steady`` at tt with 10 samples after each change.
+
+Repeated time stamps in a waveform file
+   One mismatch sample of ``steady`` stopped with "time is not strictly increasing". Two
+   solver points closer than wrdata's printed precision shared one time stamp. The reader now
+   keeps the later of two rows with the same time, and time that runs backwards still fails.
+   Run: ``steady`` at tt, sample 3.

@@ -415,3 +415,15 @@ def test_driven_impedance_zero_current():
     t = np.linspace(0, 1e-2, 101)
     with pytest.raises(ValueError, match="zero"):
         measure.driven_impedance(t, np.sin(t), 0.0, 1e3, 1)
+
+
+def test_wrdata_repeated_time_keeps_the_later_point():
+    data = measure.read_wrdata(CASES / "wrdata_repeated_time.wrdata", ["v(in)"])
+    assert list(data["time"]) == [0.0, 1.0e-6, 2.0e-6]
+    assert list(data["v(in)"]) == [0.0, 0.7, 1.0]
+
+
+def test_wrdata_backwards_time_still_fails():
+    data = measure.read_wrdata(CASES / "wrdata_backwards.wrdata", ["v(in)"])
+    with pytest.raises(ValueError, match="not strictly increasing"):
+        measure.duty_cycle(data["time"], data["v(in)"], 0.5, 1)
