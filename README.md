@@ -24,8 +24,9 @@ gate and drain squares the clock, and a counter releases it after a fixed number
 
 ## Results
 
-Figures from `signoff sim signoff/algtick.toml BENCH --corner CORNER`, on the schematic with
-wire loads (no block is drawn yet). The model and the logic's flow are not built yet.
+Figures from one whole `signoff run signoff/algtick.toml`, on the schematic with wire loads
+(no block is drawn yet). The Verilog-A model, its startup bench and the pulling bench are not
+built yet, so their rows have no figure.
 
 RESULTS_TABLE
 
@@ -50,7 +51,8 @@ co-simulation objects. `make signoff` runs `signoff run` on every configuration 
 | signoff | the project's sign-off: `signoff run signoff/algtick.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off |
 | ngspice 45 with OSDI and XSPICE | every bench |
 | xschem | netlists of the leaf schematics |
-| Icarus Verilog | clk_ready in the benches, through d_cosim |
+| Icarus Verilog | clk_ready in the benches through d_cosim, and its own testbenches in tb/ |
+| OpenROAD-flow-scripts in `$FLOW_HOME` (Yosys with read_slang, OpenROAD) | clk_ready through the kit's stock flow (`make flow`) |
 | Python 3.11 with numpy, scipy, matplotlib and pytest | benches, measurements, tests; installed from requirements.txt |
 | IHP SG13G2 kit 0.3.0 in `$PDK_ROOT` | devices, standard cells, xschem symbols |
 
@@ -61,6 +63,8 @@ co-simulation objects. `make signoff` runs `signoff run` on every configuration 
 | xschem/ | leaf device lists (`.dev`), the schematics typed out from them by `gen_sch.py` |
 | netlist/ | `algtick_core.spice`, the hand-written level above the leaves |
 | rtl/ | clk_ready |
+| tb/ | clk_ready's self-checking testbench and its reset test |
+| flow/ | clk_ready's flow configuration, constraints and timing script |
 | benches/ | ngspice decks, the crystal model, command benches and the measurement code |
 | signoff/ | configuration, the locked limits copy and the pending list |
 | tests/ | tests of the measurement code, test inputs in tests/cases, planted faults in tests/faults |
