@@ -76,6 +76,7 @@ set hyst_min = $&hyst_min
 * tone at 400 mV pp differential: skew and duty
 alterparam ramp=0
 alterparam tone=1
+rusage time
 reset
 tran 20n 244.2u
 let vhalf = v(vdd)[0]/2
@@ -98,6 +99,7 @@ echo "sq_supply_na = $&isq_total_na"
 * input noise at the balance of the latch, xi = xo, pa-pb as the output
 alterparam tone=0
 alterparam servo=1
+rusage time
 reset
 op
 let unbalance_mv = 1000*abs(v(xdut.pa)-v(xdut.pb))
