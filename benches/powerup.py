@@ -12,7 +12,7 @@ import spice
 END = 0.4
 UNITS = 8
 RATIO = 22
-RB_TYPICAL = 2.21e6
+RB_TYPICAL = 2.47e6
 SHEET = {"typ": 1360.0, "wcs": 1700.0, "bcs": 1020.0}
 
 

@@ -113,14 +113,14 @@ def evaluate(settings, current, presets, nodes, tag, periods=20, runs=12):
 
 # seeds from the schematic's own searches (amplitude bench): the drive current, and the DC
 # shifts of xi, xo and ia from their rest values at the steady amplitude
-SEED_CURRENT = {"tt": 0.56e-6, "slow_cold": 0.48e-6, "fast_hot": 0.83e-6}
+SEED_CURRENT = {"tt": 0.54e-6, "slow_cold": 0.474e-6, "fast_hot": 0.66e-6}
 # xi - xo at the drive's zero crossing is the reactance times the current; about 7 pF of load
 SEED_REACTANCE = -1 / (2 * math.pi * 32768.0 * 7e-12)
 SWINGING_NODES = ("xi", "xo", "xdut.xreg.ga")
 SEED_SHIFT = {
     "tt": {"xi": -0.087, "xo": -0.110, "xdut.ia": -0.113, "xdut.xreg.ga": -0.113},
-    "slow_cold": {"xi": -0.107, "xo": -0.105, "xdut.ia": -0.107, "xdut.xreg.ga": -0.107},
-    "fast_hot": {"xi": -0.018, "xo": -0.062, "xdut.ia": -0.088, "xdut.xreg.ga": -0.088},
+    "slow_cold": {"xi": -0.091, "xo": -0.123, "xdut.ia": -0.093, "xdut.xreg.ga": -0.093},
+    "fast_hot": {"xi": -0.028, "xo": -0.055, "xdut.ia": -0.112, "xdut.xreg.ga": -0.112},
 }
 
 
