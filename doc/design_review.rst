@@ -30,7 +30,7 @@ Findings
    * - R2
      - The start-up current formula carried a factor n that a substrate bulk does not give.
      - major
-     - I = UT ln(K) / RB with K = 22 and RB = 2.2 Mohm for N = 8 mirror units.
+     - I = UT ln(K) / RB with K = 22 and RB = 2.7 Mohm (rhigh, 104 um) for N = 8 mirror units.
      - ``rneg`` (``core_start_na``) and ``amplitude`` at every corner.
    * - R3
      - A single weak-inversion pseudo-resistor rectifies its swing and shifts the DC as much
@@ -109,7 +109,8 @@ Changes made while building the first circuits
      - What was done
    * - C1
      - N = 4 made the regulator's branch current, and with it gB and Cf, twice as large.
-     - N = 8 mirror units, RB = 2.2 Mohm. The start-up core current is unchanged.
+     - N = 8 mirror units, RB = 2.2 Mohm. The start-up core current is unchanged. RB later became
+       2.7 Mohm with 1 um by 8 um units in MA and MB (see ``doc/failures.rst``).
    * - C2
      - An anti-series NMOS pair with a fixed gate conducts in proportion to the lower
        terminal's exponential. xo carries a large second harmonic, so the pair shifted xo

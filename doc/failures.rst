@@ -39,11 +39,27 @@ Time step too small at the reference node
    Run: ``amplitude`` at slow_cold, step ``drive0_4``.
 
 Regulator branch in triode at fast_hot
-   MA's gate and drain share ia, which sits at 89 mV at rest at fast_hot. Regulation lowers
-   it by n UT ln I0(x), to 22 mV, where MA is in triode and the regulation law fails. The
-   steady gate amplitude was 651 mV, above the 500 mV limit. Open, listed in
-   ``signoff/pending``.
+   MA's gate and drain share ia, which sat at 89 mV at rest at fast_hot with 2 um by 1 um
+   units. Regulation lowers it by n UT ln I0(x), to about 20 mV, where MA is in triode and the
+   regulation law fails. The steady gate amplitude was 651 mV, and 519 mV after the gate-bias
+   servo was reworked, above the 500 mV limit.
    Run: ``amplitude`` at fast_hot.
+
+   The first attempt made MA and the 22 MB units 1 um by 8 um, which lifted ia by about
+   75 mV and gave 427 mV at fast_hot. MA then carried the start-up current in moderate
+   inversion, the start-up core current at fast_hot rose from 521 to 564 nA, and rneg there
+   fell from 419 to 315 kohm, below its 350 kohm limit.
+   Run: ``rneg`` and ``amplitude`` at fast_hot.
+
+   The second attempt kept the 1 um by 8 um units and lengthened RB from 93 to 104 um
+   (2.7 Mohm), which returns the start-up core current to 499 nA at fast_hot. The gate
+   amplitude is 411, 310 and 256 mV at fast_hot, tt and slow_cold, rneg at fast_hot is
+   405 kohm, and ia stays about 46 mV above ground while regulating. That is about 1.5 UT,
+   out of deep triode but not clear of it. A smaller W/L would push the start-up into
+   moderate inversion again, so more margin would need a level shift between MA's drain and
+   its gate bias.
+   Run: ``rneg``, ``reg_step`` and ``amplitude`` at every corner, then ``growth``, ``steady``
+   and ``powerup`` at tt.
 
 Lost vectors in the aux loop bench
    Vectors assigned in one analysis's plot were no longer visible after the next analysis.
