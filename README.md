@@ -28,7 +28,41 @@ Figures from one whole `signoff run signoff/algtick.toml`, on the schematic with
 (no block is drawn yet). The Verilog-A model, its startup bench and the pulling bench are not
 built yet, so their rows have no figure.
 
-RESULTS_TABLE
+Run: `.ci/run` on a clean clone of commit 6e5ff28, 2026-12-25, verdict SIGNOFF OPEN (every
+failure is on the pending list). Schematic figures are simulated with junction areas and wire
+loads; "logic" figures come from Icarus and the OpenROAD flow.
+
+| Row | Limit | tt | slow_cold | fast_hot | From |
+|---|---|---|---|---|---|
+| rneg (start-up negative resistance) | at least 350 kohm | 497.5 | 412.0 | 409.3 | schematic |
+| startup_growth (whole circuit from 1 mV) | at least 350 kohm | 497.2 | not run | not run | schematic |
+| amplitude (gate, peak to peak) | 200 to 500 mV | 316.3 | 256.5 | 419.8 | schematic |
+| duty | 40 to 60 % | 51.71 | 48.10 | 54.69 | schematic |
+| duty_mismatch (10 samples at tt) | 40 to 60 % | 48.66 to 56.16 | | | schematic |
+| supply_current | at most 1.0 uA | 0.2295 | not run | not run | schematic |
+| clock (full-swing cycles after ready) | 16 | 16 | 16 | 16 | schematic |
+| bias_line | at most 2 % | 0.234 | 0.275 | 0.202 | schematic |
+| aux_phase_margin | at least 50 deg | 73.9 | 74.1 | 74.5 | schematic |
+| powerup (ramp against preset) | 95 to 105 % | 100.0 | 100.0 | 100.0 | schematic |
+| regulator_ringing (own row) | at most 50 % | 28.7 | 29.9 | 26.5 | schematic |
+| squarer_hysteresis (own row, 30 samples at tt) | at least 5 mV | 18.25 to 22.36 | | | schematic |
+| squarer_noise_margin (own row, 30 samples at tt) | at least 6 | 161 to 192 | | | schematic |
+| squarer_single_edges (own row) | exactly 2 | 2 | 2 | 2 | schematic |
+| squarer_skew (own row) | -1.5 to 1.5 us | -1.09 | -0.98 | -1.14 | schematic |
+| logic_bench | 0 failures | 0 | | | logic |
+| logic_reset | 0 unknown outputs | 0 | | | logic |
+| flow_routing | 0 violations | 0 | | | logic |
+| flow_setup (worst of slow and fast, 5% derate) | at least 0 ns | 98.98 | | | logic |
+| flow_hold (worst of slow and fast, 5% derate) | at least 0 ns | 0.130 | | | logic |
+| ready_time, ready_envelope, envelope_ripple, relaxation | | no figure | | | model not built |
+| model_agreement | | no figure | | | model not built |
+| pulling (stretch) | | no figure | | | not built |
+
+supply_current and startup_growth are judged at tt alone, as the specification states. The
+planted fault `ready_on_rising_edge` is caught by logic_bench. The planted fault
+`no_start_current` is not caught, because the regulator starts from leakage at every corner
+without its start-up sink, so it stays listed as a miss. CPU time of each bench is in
+`doc/cpu.rst`.
 
 ## Use
 
