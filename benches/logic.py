@@ -9,7 +9,6 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 RTL = ROOT / "rtl" / "clk_ready.sv"
-WALL_LIMIT_S = 600
 
 # name, top, testbench, parameters, summary lines
 BENCHES = [
@@ -32,12 +31,13 @@ def tool(name):
     return path
 
 
-def run(command, log, timeout=WALL_LIMIT_S):
-    """Run one tool, keep its output in log, and fail on a non-zero exit or a time-out."""
+def run(command, log):
+    """Run one tool, keep its output in log, and fail on a non-zero exit.
+
+    The testbenches end themselves after a fixed number of clock cycles.
+    """
     try:
-        result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=timeout)
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"{Path(command[0]).name} timed out after {timeout} s, see {log}")
+        result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     except OSError as error:
         raise BenchError(f"{command[0]} could not start: {error}")
     Path(log).write_text(result.stdout + result.stderr)

@@ -81,10 +81,11 @@ Findings
      - The squarer's hysteresis comes from cross-coupled loads beside its diode loads, at a
        current ratio of 2, which gives 14 to 22 mV of xi - xo at the three corners. It is
        held at 5 mV or more each way after mismatch and at six times or more the input
-       noise from .noise. First edges now come at about 10 mV of gate amplitude instead of
-       1 mV, which makes the time from first edge to half envelope shorter and the ready
-       flag later in the envelope, so COUNT = 8192 keeps its margin. The startup bench that
-       will show this on the model is not built yet.
+       noise from .noise. With xi and xo swinging about equally, first edges are estimated to
+       come near 10 mV of gate amplitude instead of 1 mV. That shortens the time from first
+       edge to half envelope and puts the ready flag later in the envelope, so COUNT = 8192
+       is expected to keep its margin. The estimate is not simulated, and the startup bench
+       that will check it on the model is not built yet.
      - ``squarer`` at every corner with 30 mismatch samples at tt, rows
        ``squarer_hysteresis``, ``squarer_noise_margin``, ``squarer_single_edges`` and
        ``squarer_skew``.

@@ -17,8 +17,11 @@ Servo mirror starved of drain voltage
    mirror's gain was 2.3 and the balance point moved to 30% duty. The wide NMOS pair that
    followed lifted the tail above xi and starved the pulling device in the same way.
    Fixed by a PMOS steering pair and a sink from a short NMOS diode, which sits at 0.18 to
-   0.36 V at 1 nA.
-   Run: DC sweep of the servo current against xo - xi at tt, slow_cold and fast_hot.
+   0.36 V at 1 nA. The short pair later lost the servo in mismatch and became 2 um by 32 um
+   (see below). That diode sits at 0.16 V at fast_hot for the 38 nA of I/5 at the steady
+   core current of 191 nA, about 5 UT, but falls to 3 UT at 10 nA.
+   Run: DC sweep of the servo current against xo - xi at tt, slow_cold and fast_hot, and a
+   scratch diode deck (not kept in the project) at the three corners.
 
 Coupling to MA lost in R1's substrate capacitance
    R1 of 30 Mohm of rhigh loads MA's gate with about 0.5 pF. With Cc at 0.7 pF, MA saw 58%
@@ -34,8 +37,9 @@ Regulator ringing with the gate held
 Time step too small at the reference node
    Driven transients stopped with a time step too small, reported at node iref, at the
    squarer's switching instants. The same deck with the squarer replaced by a tie runs
-   through. ``benches/spice.py`` reruns such a deck once with looser options, and the
-   squarer is being changed at the cause.
+   through. ``benches/spice.py`` reruns such a deck once with looser options, and says so on
+   its error output. The squarer has since been rebuilt with static hysteresis, and the CI
+   run on a clean clone of 6e5ff28 needed no such rerun.
    Run: ``amplitude`` at slow_cold, step ``drive0_4``.
 
 Regulator branch in triode at fast_hot
@@ -108,7 +112,8 @@ Squarer hysteresis lost at fast_hot
    shift made the current ratio 1.37 in place of 1.6, and pa sat at 0.12 V, so the latch's
    low side stayed in triode up to the trip. The loads are now 48 um long, with every finger
    0.4 um wide and a ratio of 2, which gives 14.2 mV at fast_hot and 21.8 mV at tt.
-   Run: ``squarer`` at tt, fast_hot and slow_cold, and a width check deck at fast_hot.
+   Run: ``squarer`` at tt, fast_hot and slow_cold, and a scratch width deck (not kept in the
+   project) at fast_hot.
 
 Squarer noise taken at a latched point
    The .noise analysis was first run at the operating point that Newton found with xi equal
@@ -122,8 +127,8 @@ Gate-bias servo lost in mismatch
    samples of ``steady`` at tt the sink outweighed the 2I/5 tail, xi sat 0.67 V below xo, and
    the squarer never toggled. In another sample xi spent 60% of the time above xo and the duty
    cycle was 65%. The sink over the tail is the fraction of time that xi spends below xo, so
-   the pair is now 2 um by 32 um. A DC check deck over 30 seeds gives that ratio 0.503 with
-   1.2% sigma (3.6% with a 0.5 um by 8 um pair). ``steady`` now gives 49.3% to 56.2% over its
+   the pair is now 2 um by 32 um. A scratch DC deck (not kept in the project) over 30 seeds
+   gives that ratio 0.503 with 1.2% sigma (3.6% with a 0.5 um by 8 um pair). ``steady`` now gives 49.3% to 56.2% over its
    10 samples.
    Run: ``signoff run --only faults`` (its clean baseline, steady at tt with 10 samples), then
    ``steady`` at tt with 10 samples after each change.

@@ -58,7 +58,7 @@ loads; "logic" figures come from Icarus and the OpenROAD flow.
 | model_agreement | | no figure | | | model not built |
 | pulling (stretch) | | no figure | | | not built |
 
-supply_current and startup_growth are judged at tt alone, as the specification states. The
+supply_current and startup_growth are judged at tt alone, as their locked rows set. The
 planted fault `ready_on_rising_edge` is caught by logic_bench. The planted fault
 `no_start_current` is not caught, because the regulator starts from leakage at every corner
 without its start-up sink, so it stays listed as a miss. CPU time of each bench is in
