@@ -49,3 +49,4 @@ clean:
 include tools/luts.mk
 include rtl/logic.mk
 include flow/flow.mk
+include tools/layout.mk

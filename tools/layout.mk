@@ -1,0 +1,9 @@
+DRAWN := pierce_amp regulator core_mirror aux_amp
+LAYOUT_PNGS := $(DRAWN:%=doc/layout/%.png)
+
+.PHONY: layout-png
+
+layout-png: $(LAYOUT_PNGS)
+
+$(LAYOUT_PNGS): doc/layout/%.png: build/gds/%.gds tools/layout_png.py | venv
+	$(PY) tools/layout_png.py $< $@
