@@ -1,3 +1,4 @@
+import importlib.util
 import math
 import os
 import re
@@ -10,8 +11,11 @@ import klayout.db as db
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "tools"))
-import rules  # noqa: E402
+
+# loaded by path, so that benches/rules.py on the search path never shadows it
+spec = importlib.util.spec_from_file_location("layout_rules", ROOT / "tools" / "rules.py")
+rules = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(rules)
 
 
 def draw(shapes, top="block"):
