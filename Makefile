@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all venv schematics netlist logic luts test steady signoff clean
 
-all: venv schematics netlist logic luts
+all: venv schematics netlist logic luts layout
 
 venv: $(VENV)/.done
 
@@ -49,3 +49,4 @@ clean:
 include tools/luts.mk
 include rtl/logic.mk
 include flow/flow.mk
+include layout/layout.mk
