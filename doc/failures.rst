@@ -1,7 +1,8 @@
 Design failures
 ===============
 
-Each entry names the run that showed the failure. All runs so far are on the schematic.
+Each entry names the run that showed the failure. Runs before the layout of core_mirror and
+aux_amp (doc/layout.rst) are on the schematic.
 
 Gate bias rectified by the drain's harmonics
    The first gate-bias element was an anti-series NMOS pair with its gates at a fixed
@@ -138,3 +139,29 @@ Repeated time stamps in a waveform file
    solver points closer than wrdata's printed precision shared one time stamp. The reader now
    keeps the later of two rows with the same time, and time that runs backwards still fails.
    Run: ``steady`` at tt, sample 3.
+
+Via stacks left empty by a string parameter
+   The first core_mirror script gave every PCell parameter as a string. The kit's via_stack
+   compares its cut counts with integers, so each via PCell stopped with a TypeError inside
+   KLayout. KLayout printed the traceback, exited with 0 and wrote a GDS in which every via
+   stack was empty. Cut counts are now given as integers, and ``make layout`` fails on any
+   error in KLayout's log and removes the GDS.
+   Run: ``klayout -zz -r layout/core_mirror.py`` on the first draft.
+
+Metal below the minimum area at contacts and via stacks
+   DRC of core_mirror found 15 pieces of Metal1 under the 0.09 um2 of M1.d and 5 of Metal2
+   under the 0.144 um2 of M2.d. The kit's via_stack draws about 0.29 um by 0.2 um of metal
+   on each level, so every gate contact and the Metal2 of each Metal3 link to a cascode's
+   source fell short, and so did the 0.3 um square port stubs of ia and iaux. Each gate
+   contact now carries a 0.3 um by 0.32 um pad of Metal1, each link 0.3 um by 0.5 um of
+   Metal2, and the stubs are 0.6 um long. aux_amp was drawn with the same primitives and was
+   clean at its first run. LVS matched at the first run of both blocks.
+   Run: ``signoff run signoff/core_mirror.toml --only drc,lvs``.
+
+Secant search of the mirror ratio bench
+   The first ``core_mirror_ratio`` deck counted its search steps in a vector made after an
+   operating point, which the next ``op`` hid, and once vx had converged it divided by a
+   slope of zero. The search now runs a fixed number of steps from vectors in the constants
+   plot, stops when vx is within 1 uV of the set point, and updates its slope only after vcas
+   moved by more than 1 uV.
+   Run: ``signoff sim signoff/core_mirror.toml core_mirror_ratio --corner tt --schematic``.

@@ -1,14 +1,11 @@
 import os
-import sys
 
 import pya
 
 LIBRARY = "SG13_dev"
 
 LAYERS = {
-    "Activ": (1, 0),
     "GatPoly": (5, 0),
-    "Cont": (6, 0),
     "Metal1": (8, 0),
     "Metal2": (10, 0),
     "Metal3": (30, 0),
@@ -26,14 +23,14 @@ def new_layout(name):
     layout = pya.Layout()
     layout.dbu = 0.001
     if pya.Library.library_by_name(LIBRARY) is None:
-        sys.exit(f"library {LIBRARY} is not loaded: set KLAYOUT_PATH to the kit's klayout folder")
+        raise RuntimeError(f"library {LIBRARY} is not loaded: set KLAYOUT_PATH to the kit's klayout folder")
     return layout, layout.create_cell(name)
 
 
 def device(layout, kind, **params):
     cell = layout.create_cell(kind, LIBRARY, params)
     if cell is None:
-        sys.exit(f"{LIBRARY} has no PCell {kind}")
+        raise RuntimeError(f"{LIBRARY} has no PCell {kind}")
     return cell
 
 
@@ -51,7 +48,8 @@ def rect(top, name, x1, y1, x2, y2):
     top.shapes(layer(top.layout(), name)).insert(box)
 
 
-# the kit's via_stack, one cut a level unless asked for more
+# the kit's via_stack, one cut a level unless asked for more; its cut counts must be
+# integers, because the PCell fails on strings and KLayout still writes the file
 _vias = {}
 
 
@@ -91,4 +89,4 @@ def write(layout, top, path):
     os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
     layout.write(path)
     if not os.path.getsize(path):
-        sys.exit(f"nothing written to {path}")
+        raise RuntimeError(f"nothing written to {path}")

@@ -25,8 +25,8 @@ gate and drain squares the clock, and a counter releases it after a fixed number
 ## Results
 
 Figures from one whole `signoff run signoff/algtick.toml`, on the schematic with wire loads
-(no block is drawn yet). The Verilog-A model, its startup bench and the pulling bench are not
-built yet, so their rows have no figure.
+(run before any block was drawn). The Verilog-A model, its startup bench and the pulling
+bench are not built yet, so their rows have no figure.
 
 Run: `.ci/run` on a clean clone of commit 6e5ff28, 2026-12-25, verdict SIGNOFF OPEN (every
 failure is on the pending list). Schematic figures are simulated with junction areas and wire
@@ -58,6 +58,13 @@ loads; "logic" figures come from Icarus and the OpenROAD flow.
 | model_agreement | | no figure | | | model not built |
 | pulling (stretch) | | no figure | | | not built |
 
+core_mirror and aux_amp have since been drawn, and `signoff/core_mirror.toml` and
+`signoff/aux_amp.toml` sign them off (DRC, LVS, extraction and one row each, SIGNOFF PASS on
+a clean clone of commit 1ec743e). Every bench of algtick now simulates their extracted
+netlists. On that clone, aux_phase_margin was 74.46, 74.42 and 75.26 degrees at tt,
+slow_cold and fast_hot, and bias_line 0.234 % at tt. The table above still holds the
+schematic run. The layout and its figures are in `doc/layout.rst`.
+
 supply_current and startup_growth are judged at tt alone, as their locked rows set. The
 planted fault `ready_on_rising_edge` is caught by logic_bench. The planted fault
 `no_start_current` is not caught, because the regulator starts from leakage at every corner
@@ -74,9 +81,10 @@ and the tests with
 
     make test
 
-`make all` builds the Python environment, the schematics and their netlists, and the logic's
-co-simulation objects. `make signoff` runs `signoff run` on every configuration in
-`signoff/`. Items not met yet are listed, with their reasons, in `signoff/pending`.
+`make all` builds the Python environment, the schematics and their netlists, the logic's
+co-simulation objects, and the GDS of the drawn blocks (`make layout`). `make signoff` runs
+`signoff run` on every configuration in `signoff/`. Items not met yet are listed, with their
+reasons, in `signoff/pending`.
 
 ## Tools
 
@@ -85,6 +93,8 @@ co-simulation objects. `make signoff` runs `signoff run` on every configuration 
 | signoff | the project's sign-off: `signoff run signoff/algtick.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off |
 | ngspice 45 with OSDI and XSPICE | every bench |
 | xschem | netlists of the leaf schematics |
+| KLayout 0.30 with the kit's PCells | layout scripts of the drawn blocks, and the kit's DRC deck in signoff |
+| Magic and netgen | extraction and LVS of the drawn blocks in signoff |
 | Icarus Verilog | clk_ready in the benches through d_cosim, and its own testbenches in tb/ |
 | OpenROAD-flow-scripts in `$FLOW_HOME` (Yosys with read_slang, OpenROAD) | clk_ready through the kit's stock flow (`make flow`) |
 | Python 3.11 with numpy, scipy, matplotlib and pytest | benches, measurements, tests; installed from requirements.txt |
@@ -96,10 +106,11 @@ co-simulation objects. `make signoff` runs `signoff run` on every configuration 
 |---|---|
 | xschem/ | leaf device lists (`.dev`), the schematics typed out from them by `gen_sch.py` |
 | netlist/ | `algtick_core.spice`, the hand-written level above the leaves |
+| layout/ | KLayout scripts of the drawn blocks, their drawing primitives and make fragment |
 | rtl/ | clk_ready |
 | tb/ | clk_ready's self-checking testbench and its reset test |
 | flow/ | clk_ready's flow configuration, constraints and timing script |
 | benches/ | ngspice decks, the crystal model, command benches and the measurement code |
 | signoff/ | configuration, the locked limits copy and the pending list |
 | tests/ | tests of the measurement code, test inputs in tests/cases, planted faults in tests/faults |
-| doc/ | design review, design failures, CPU record |
+| doc/ | design review, design failures, CPU record, layout |
