@@ -1,4 +1,3 @@
-DRAWN := pierce_amp regulator core_mirror aux_amp
 LAYOUT_PNGS := $(DRAWN:%=doc/layout/%.png)
 
 .PHONY: layout-png
