@@ -25,17 +25,16 @@ meas tran ia_end avg ia from=1.0m to=1.1m
 let rise = ia_high - ia_rest
 let fall = ia_rest - ia_low
 let larger = rise
-let smaller = fall
 if fall > rise
   let larger = fall
-  let smaller = rise
 end
-let ring_pct = 100 * smaller / larger
 let settle_mv = 1e3 * abs(ia_end - ia_rest)
 let peak_mv = 1e3 * larger
-echo "reg_ring_pct = $&ring_pct"
 echo "reg_peak_mv = $&peak_mv"
 echo "reg_residual_mv = $&settle_mv"
+set wr_singlescale
+set wr_vecnames
+wrdata reg_step.txt v(xdut.ia) v(hold)
 rusage time
 .endc
 .end
