@@ -12,19 +12,34 @@ import spice
 END = 0.4
 UNITS = 8
 RATIO = 22
-RB_TYPICAL = 2.47e6
-SHEET = {"typ": 1360.0, "wcs": 1700.0, "bcs": 1020.0}
 
 
-def expected_current(settings):
-    """N UT ln(K) / RB at the corner, for the guard against a run stuck at zero."""
-    temperature = float(os.environ.get("SIGNOFF_TEMP", "27"))
-    corner = os.environ.get("SIGNOFF_RES", "typ")
-    if corner not in SHEET:
-        raise RuntimeError(f"unknown resistor corner {corner}")
-    resistance = RB_TYPICAL * SHEET[corner] / SHEET["typ"] * (1 - 2300e-6 * (temperature - 27))
+def expected_current(resistance, temperature):
+    """N UT ln(K) / RB, for the guard against a run stuck at zero."""
+    if not resistance > 0:
+        raise RuntimeError(f"RB must be positive, got {resistance}")
+    if not temperature > -273.15:
+        raise RuntimeError(f"temperature must lie above absolute zero, got {temperature}")
     thermal = 1.380649e-23 * (temperature + 273.15) / 1.602176634e-19
     return UNITS * thermal * math.log(RATIO) / resistance
+
+
+def bias_resistance(settings, rest):
+    """RB at the corner: the voltage on sb over the current of the MB branch, with the
+    regulator's pins held at their rest voltages."""
+    deck = spice.preamble(settings, "algtick regulator held at its rest point")
+    deck += "\n".join([
+        f"vxi xi 0 {rest['xi']:.6f}",
+        f"via ia 0 {rest['xdut.ia']:.6f}",
+        f"vbranch vbp 0 {rest['xdut.vbp']:.6f}",
+        f"vcn vcn 0 {rest['xdut.vcn']:.6f}",
+        "xreg xi ia vbp vcn 0 regulator",
+        ".control", "op", "print v(xreg.sb) i(vbranch)", ".endc", ".end", ""])
+    found = spice.values(spice.run(settings, "rb", deck), ["v(xreg.sb)", "i(vbranch)"])
+    voltage, current = found["v(xreg.sb)"], -found["i(vbranch)"]
+    if voltage <= 0 or current <= 0:
+        raise RuntimeError(f"MB branch at rest carries {current:.3g} A at {voltage:.3g} V on sb")
+    return voltage / current
 
 
 def transient(settings, tag, supply, presets):
@@ -53,7 +68,9 @@ def main():
     from_zero = transient(settings, "ramp", ramp, {})
     preset = transient(settings, "preset", f"{vdd}", rest)
 
-    floor = 0.1 * expected_current(settings)
+    resistance = bias_resistance(settings, rest)
+    floor = 0.1 * expected_current(resistance, float(os.environ.get("SIGNOFF_TEMP", "27")))
+    spice.figure("rb_mohm", resistance / 1e6)
     spice.figure("core_ramp_na", 1e9 * from_zero)
     spice.figure("core_preset_na", 1e9 * preset)
     if preset < floor:
