@@ -70,9 +70,10 @@ def _run_once(settings, name, deck):
     result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
     log = result.stdout + result.stderr
     (folder / f"{name}.log").write_text(log)
+    # ngspice echoes the title after "Circuit:", and a title may name an error amplifier
     fatal = [line for line in log.splitlines()
              if re.search(r"\berror\b|timestep too small|singular matrix|aborted", line, re.I)
-             and "no error" not in line.lower()]
+             and "no error" not in line.lower() and not line.startswith("Circuit:")]
     if result.returncode != 0 or fatal:
         detail = fatal[0] if fatal else f"exit code {result.returncode}"
         raise RuntimeError(f"ngspice failed on {path}: {detail}")

@@ -1,0 +1,177 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+import spice  # noqa: E402
+
+DIVIDER = """* divider on the error amplifier's output
+v1 top 0 1.2
+r1 top mid 1k
+r2 mid 0 3k
+.options reltol=1e-4
+.control
+op
+print all
+.endc
+.end
+"""
+
+LATE_MEASURE = """* measure past the end of the record
+v1 top 0 pulse(0 1 1u 1u 1u 5u 20u)
+r1 top 0 1k
+.control
+tran 0.1u 10u
+meas tran late when v(top)=5 rise=1
+echo "done = 1"
+.endc
+.end
+"""
+
+UNKNOWN_MODEL = """* device with no model
+v1 top 0 1.2
+m1 top top 0 0 nomodel
+.control
+op
+.endc
+.end
+"""
+
+QUIT_WITH_CODE = """* control block that quits with code 1
+v1 top 0 1.2
+r1 top 0 1k
+.control
+op
+quit 1
+.endc
+.end
+"""
+
+
+# printed figures
+
+def test_values_of_a_printed_log():
+    log = "Doing analysis at TEMP = 27.000000\nidd_ua = 0.2295\nv(xi)[length(time)-1] = -3.1e-01\n"
+    found = spice.values(log, ["IDD_UA", "v(xi)[length(time)-1]"])
+    assert found == {"IDD_UA": 0.2295, "v(xi)[length(time)-1]": -0.31}
+
+
+@pytest.mark.parametrize("log, value", [("x = 1\nx = 2\n", 2.0), ("x = 2\nx = 1\n", 1.0)])
+def test_values_keeps_the_last_print(log, value):
+    assert spice.values(log, ["x"]) == {"x": value}
+
+
+@pytest.mark.parametrize("log", [
+    "y = 1\n",
+    "x = \n",
+    "x = 1.2.3\n",
+    "x = 4.5e\n",
+    "x = nan\n",
+    "x = 1 mV\n",
+    "",
+])
+def test_values_missing_or_garbled_fails(log):
+    with pytest.raises(RuntimeError, match="printed no value for x"):
+        spice.values(log, ["x"])
+
+
+def test_node_voltages_leave_out_device_nodes_and_branches():
+    log = ("xi = 3.1653112490e-01\n"
+           "n.xdut.xamp.xm1.nsg13_lv_nmos#gp = 3.1653112490e-01\n"
+           "vdd#branch = -5.44731e-07\n"
+           "xdut.ia = 2.0111740246e-01\n")
+    assert spice.node_voltages(log) == {"xi": 0.3165311249, "xdut.ia": 0.20111740246}
+
+
+def test_node_voltages_of_an_empty_log_fails():
+    with pytest.raises(RuntimeError, match="no node voltages"):
+        spice.node_voltages("Doing analysis at TEMP = 27.000000\nvdd#branch = -1e-07\n")
+
+
+# ngspice runs
+
+def test_run_of_a_divider(tmp_path):
+    log = spice.run({"dir": tmp_path}, "divider", DIVIDER)
+    assert spice.node_voltages(log) == {"mid": pytest.approx(0.9), "top": pytest.approx(1.2)}
+    assert spice.values(log, ["mid", "v1#branch"]) == {
+        "mid": pytest.approx(0.9), "v1#branch": pytest.approx(-0.3e-3)}
+    assert (tmp_path / "divider.sp").read_text() == DIVIDER
+    assert (tmp_path / "divider.log").read_text() == log
+
+
+@pytest.mark.parametrize("deck, detail", [
+    (UNKNOWN_MODEL, "Error on line 3"),
+    (LATE_MEASURE, "Error: measure  late"),
+    (QUIT_WITH_CODE, "exit code 1"),
+])
+def test_run_fails_on_an_ngspice_error(tmp_path, deck, detail):
+    with pytest.raises(RuntimeError, match="ngspice failed") as error:
+        spice.run({"dir": tmp_path}, "broken", deck)
+    assert detail in str(error.value)
+    assert (tmp_path / "broken.log").is_file()
+
+
+# rerun after a stalled transient
+
+def stalls(messages):
+    calls = []
+
+    def run_once(settings, name, deck):
+        calls.append((name, deck))
+        message = messages[len(calls) - 1]
+        if message:
+            raise RuntimeError(message)
+        return "log"
+    return calls, run_once
+
+
+def test_stalled_transient_is_rerun_with_looser_options(monkeypatch):
+    calls, run_once = stalls(["ngspice failed on x.sp: Timestep too small; trouble with node", None])
+    monkeypatch.setattr(spice, "_run_once", run_once)
+    assert spice.run({}, "drive0_0", "* t\n.options method=gear reltol=1e-4\n.end\n") == "log"
+    assert [name for name, _ in calls] == ["drive0_0", "drive0_0_retry"]
+    assert calls[1][1] == f"* t\n{spice.RETRY_OPTIONS}\n.end\n"
+
+
+@pytest.mark.parametrize("message, deck, retry", [
+    ("ngspice failed on x.sp: singular matrix", "* t\n.options reltol=1e-4\n", True),
+    ("ngspice failed on x.sp: timestep too small", "* t\n", True),
+    ("ngspice failed on x.sp: timestep too small", "* t\n.options reltol=1e-4\n", False),
+])
+def test_other_failures_are_not_rerun(monkeypatch, message, deck, retry):
+    calls, run_once = stalls([message, None])
+    monkeypatch.setattr(spice, "_run_once", run_once)
+    with pytest.raises(RuntimeError, match=message):
+        spice.run({}, "drive", deck, retry=retry)
+    assert len(calls) == 1
+
+
+def test_second_stall_fails(monkeypatch):
+    calls, run_once = stalls(["timestep too small", "timestep too small"])
+    monkeypatch.setattr(spice, "_run_once", run_once)
+    with pytest.raises(RuntimeError, match="timestep too small"):
+        spice.run({}, "drive", "* t\n.options reltol=1e-4\n")
+    assert len(calls) == 2
+
+
+# settings from signoff
+
+def test_context_outside_signoff_fails(monkeypatch):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_CORNER"):
+        monkeypatch.delenv(name, raising=False)
+    monkeypatch.setenv("SIGNOFF_DIR", "/tmp")
+    with pytest.raises(SystemExit, match="SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_VDD, SIGNOFF_CORNER unset"):
+        spice.context()
+
+
+def test_context_with_a_missing_header_fails(monkeypatch, tmp_path):
+    (tmp_path / "cells.spice").write_text("* cells\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "none.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    with pytest.raises(SystemExit, match="SIGNOFF_HEADER names no file"):
+        spice.context()
