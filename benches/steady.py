@@ -53,6 +53,8 @@ def window_mean(time, values, start, stop):
     mask = (time >= start) & (time <= stop)
     if mask.sum() < 4:
         raise RuntimeError(f"too few samples between {start:.4g} and {stop:.4g} s")
+    if not np.all(np.isfinite(values[mask])):
+        raise RuntimeError(f"NaN or infinite samples between {start:.4g} and {stop:.4g} s")
     return float(np.trapezoid(values[mask], time[mask]) / (time[mask][-1] - time[mask][0]))
 
 
