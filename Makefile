@@ -51,3 +51,8 @@ include rtl/logic.mk
 include flow/flow.mk
 include layout/layout.mk
 include tools/layout.mk
+
+# corner crossings, run once outside CI; writes doc/crossings.rst
+.PHONY: crossings
+crossings: all
+	$(PY) tools/crossings.py

@@ -6,7 +6,7 @@ vdd vdd 0 {vdd}
 iref vdd iref 20n
 rref vdd iref 1g
 cref vdd iref 0.5p
-xbias vdd 0 iref vcn vcp start_sink squarer_bias bias_splitter
+xbias vdd 0 iref vcn vcp start_sink squarer_bias servo_bias bias_splitter
 vstart vbp start_sink 0
 vsquarer squarer_bias 0 {vdd-0.45}
 

@@ -303,10 +303,12 @@ def relaxation_cycles(envelope):
 
 # searches and extrapolation
 
-def secant(function, x0, x1, target, tolerance, max_iterations, bracket=None):
+def secant(function, x0, x1, target, tolerance, max_iterations, bracket=None, largest_ratio=None):
     """Root of function(x) = target, within tolerance of target, by at most
     max_iterations secant steps after the two starting points.
 
+    With largest_ratio, x stays positive and each step moves x by at most that factor
+    up or down, for functions that turn steeply past the root.
     Returns the root and the evaluated (x, function(x)) pairs in order.
     """
     target = _scalar("target", target)
@@ -319,6 +321,12 @@ def secant(function, x0, x1, target, tolerance, max_iterations, bracket=None):
         raise ValueError("the two starting points are equal")
     if bracket is not None:
         low, high = sorted((_scalar("bracket", bracket[0]), _scalar("bracket", bracket[1])))
+    if largest_ratio is not None:
+        largest_ratio = _scalar("largest_ratio", largest_ratio)
+        if largest_ratio <= 1:
+            raise ValueError(f"largest_ratio must exceed 1, got {largest_ratio}")
+        if x0 <= 0 or x1 <= 0:
+            raise ValueError("a step limited by ratio needs positive starting points")
 
     points = []
 
@@ -339,7 +347,10 @@ def secant(function, x0, x1, target, tolerance, max_iterations, bracket=None):
             return x1, points
         if error1 == error0:
             raise ValueError(f"secant is flat between {x0:g} and {x1:g}; points {points}")
-        x0, x1, error0 = x1, x1 - error1 * (x1 - x0) / (error1 - error0), error1
+        step = x1 - error1 * (x1 - x0) / (error1 - error0)
+        if largest_ratio is not None:
+            step = min(max(step, x1 / largest_ratio), x1 * largest_ratio)
+        x0, x1, error0 = x1, step, error1
         error1 = evaluate(x1)
     if abs(error1) <= tolerance:
         return x1, points

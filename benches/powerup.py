@@ -1,6 +1,5 @@
 """Start-up of the self-biased regulator: core current after a supply ramp against a preset run."""
 import math
-import os
 import sys
 
 import numpy as np
@@ -18,9 +17,10 @@ def expected_current(resistance, temperature):
     """N UT ln(K) / RB, for the guard against a run stuck at zero."""
     if not resistance > 0:
         raise RuntimeError(f"RB must be positive, got {resistance}")
-    if not temperature > -273.15:
-        raise RuntimeError(f"temperature must lie above absolute zero, got {temperature}")
-    thermal = 1.380649e-23 * (temperature + 273.15) / 1.602176634e-19
+    try:
+        thermal = spice.thermal_voltage(temperature)
+    except ValueError as error:
+        raise RuntimeError(str(error)) from None
     return UNITS * thermal * math.log(RATIO) / resistance
 
 
@@ -69,7 +69,7 @@ def main():
     preset = transient(settings, "preset", f"{vdd}", rest)
 
     resistance = bias_resistance(settings, rest)
-    floor = 0.1 * expected_current(resistance, float(os.environ.get("SIGNOFF_TEMP", "27")))
+    floor = 0.1 * expected_current(resistance, settings["temp"])
     spice.figure("rb_mohm", resistance / 1e6)
     spice.figure("core_ramp_na", 1e9 * from_zero)
     spice.figure("core_preset_na", 1e9 * preset)

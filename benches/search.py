@@ -113,14 +113,14 @@ def evaluate(settings, current, presets, nodes, tag, periods=20, runs=12):
 
 # seeds from the schematic's own searches (amplitude bench): the drive current, and the DC
 # shifts of xi, xo and ia from their rest values at the steady amplitude
-SEED_CURRENT = {"tt": 0.54e-6, "slow_cold": 0.474e-6, "fast_hot": 0.66e-6}
+SEED_CURRENT = {"tt": 0.37e-6, "slow_cold": 0.30e-6, "fast_hot": 0.42e-6}
 # xi - xo at the drive's zero crossing is the reactance times the current; about 7 pF of load
 SEED_REACTANCE = -1 / (2 * math.pi * 32768.0 * 7e-12)
 SWINGING_NODES = ("xi", "xo", "xdut.xreg.ga")
 SEED_SHIFT = {
-    "tt": {"xi": -0.087, "xo": -0.110, "xdut.ia": -0.113, "xdut.xreg.ga": -0.113},
-    "slow_cold": {"xi": -0.091, "xo": -0.123, "xdut.ia": -0.093, "xdut.xreg.ga": -0.093},
-    "fast_hot": {"xi": -0.028, "xo": -0.055, "xdut.ia": -0.112, "xdut.xreg.ga": -0.112},
+    "tt": {"xi": -0.15, "xo": -0.17, "xdut.ia": -0.13, "xdut.xreg.ga": -0.13},
+    "slow_cold": {"xi": -0.11, "xo": -0.12, "xdut.ia": -0.10, "xdut.xreg.ga": -0.10},
+    "fast_hot": {"xi": -0.18, "xo": -0.19, "xdut.ia": -0.15, "xdut.xreg.ga": -0.15},
 }
 
 
@@ -134,6 +134,8 @@ def steady_amplitude(settings):
     results = {}
 
     def rneg_at(current_ua):
+        if current_ua in results:
+            return results[current_ua]["rneg"]
         # a sine drive that starts at full amplitude leaves I / (w C) of DC on the pins unless
         # the swing is preset too, so each step starts from the nearest earlier step's state
         # with its swing scaled to the new current, the first from the seed's swing
@@ -154,6 +156,10 @@ def steady_amplitude(settings):
         results[current_ua] = result
         return result["rneg"]
 
-    root, points = measure.secant(rneg_at, start_current * 1e6, start_current * 1.08e6,
-                                  TARGET_OHM, 1.5e3, 8, bracket=(0.02, 5.0))
+    # the second point steps away from the regulator's cut-off, past which a driven run
+    # collapses, when the first already lies beyond the root
+    first = start_current * 1e6
+    second = first * (1.04 if rneg_at(first) > TARGET_OHM else 0.96)
+    root, points = measure.secant(rneg_at, first, second, TARGET_OHM, 1.5e3, 8, bracket=(0.02, 5.0),
+                                  largest_ratio=1.12)
     return rest, results[root], root * 1e-6, points

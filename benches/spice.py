@@ -17,7 +17,8 @@ NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 def context():
     """Corner settings that signoff hands a command bench."""
-    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_CORNER")
+    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_TEMP",
+             "SIGNOFF_CORNER")
     missing = [name for name in names if not os.environ.get(name)]
     if missing:
         raise SystemExit(f"not run by signoff: {', '.join(missing)} unset")
@@ -29,6 +30,7 @@ def context():
         "header": os.environ["SIGNOFF_HEADER"],
         "netlist": os.environ["SIGNOFF_NETLIST"],
         "vdd": float(os.environ["SIGNOFF_VDD"]),
+        "temp": float(os.environ["SIGNOFF_TEMP"]),
         "corner": os.environ["SIGNOFF_CORNER"],
     }
 
@@ -103,6 +105,14 @@ def node_voltages(log):
     if not nodes:
         raise RuntimeError("no node voltages in the operating point")
     return nodes
+
+
+def thermal_voltage(temperature):
+    """kT/q in volts at a temperature in degrees Celsius."""
+    kelvin = float(temperature) + 273.15
+    if not kelvin > 0:
+        raise ValueError(f"temperature {temperature} C lies at or below absolute zero")
+    return 1.380649e-23 * kelvin / 1.602176634e-19
 
 
 def figure(name, value, digits=4):

@@ -42,7 +42,7 @@ def whole_circuit(settings, current, final, count, periods):
     deck += "".join(f".ic v({node})={value:.6f}\n" for node, value in final.items())
     deck += ".options method=trap reltol=1e-4 abstol=1e-13 gmin=1e-15 itl4=100 chgtol=1e-16\n"
     step = spice.PERIOD / 400
-    saved = ["v(xi)", "v(xo)", "v(clk)", "v(clk_sq)", "v(ready)", "v(xdut.ia)", "i(vdd)"]
+    saved = ["v(xi)", "v(xo)", "v(clk)", "v(clk_sq)", "v(ready)", "v(xdut.ia)", "v(xdut.xamp.bias)", "i(vdd)"]
     deck += (f".control\ntran {step:.4e} {periods * spice.PERIOD:.6e} 0 {step:.4e}\n"
              f"set wr_singlescale\nset wr_vecnames\nwrdata steady.txt {' '.join(saved)}\n.endc\n.end\n")
     spice.run(settings, "steady", deck)
@@ -85,11 +85,18 @@ def main():
     drift_xi = window_mean(time, waves["v(xi)"], *last) - window_mean(time, waves["v(xi)"], *first)
     drift_ia = window_mean(time, waves["v(xdut.ia)"], *last) - window_mean(time, waves["v(xdut.ia)"], *first)
     _, envelope = measure.cycle_envelope(time[segment], waves["v(xi)"][segment], spice.FREQUENCY)
+    thermal = spice.thermal_voltage(settings["temp"])
+    measured = (time >= start) & (time <= stop)
+    xi_low = float(np.min(waves["v(xi)"][measured]))
+    sink_gate = window_mean(time, waves["v(xdut.xamp.bias)"], start, stop)
 
     spice.figure("duty_pct", 100 * duty)
     spice.figure("idd_ua", 1e6 * supply)
     spice.figure("clock_cycles", full)
     spice.figure("gate_pp_mv", 2e3 * float(np.mean(envelope)))
+    spice.figure("xi_min_mv", 1e3 * xi_low)
+    spice.figure("xi_min_ut", xi_low / thermal)
+    spice.figure("sink_diode_ut", sink_gate / thermal)
     spice.figure("drift_xi_mv", 1e3 * drift_xi)
     spice.figure("drift_ia_mv", 1e3 * drift_ia)
     spice.figure("drift_gate_pp_pct", 100 * (envelope[-1] - envelope[0]) / envelope[0])

@@ -252,6 +252,23 @@ def test_secant_fails_by_count_and_bracket():
         measure.secant(lambda x: 1.0, 1.0, 2.0, 0.0, 1e-6, 5)
 
 
+@pytest.mark.parametrize("start, root", [((1.0, 1.1), 9.0), ((9.0, 8.5), 1.5)])
+def test_secant_with_a_step_ratio_reaches_a_far_root_in_bounded_steps(start, root):
+    root_found, points = measure.secant(lambda x: math.log(x / root), start[0], start[1], 0.0, 1e-9, 40,
+                                        largest_ratio=1.25)
+    assert root_found == pytest.approx(root, rel=1e-8)
+    steps = [later / earlier for (earlier, _), (later, _) in zip(points[1:], points[2:])]
+    assert max(max(steps), 1 / min(steps)) <= 1.25 + 1e-12
+    assert len(points) > 4
+
+
+def test_secant_step_ratio_refuses_bad_settings():
+    with pytest.raises(ValueError, match="must exceed 1"):
+        measure.secant(math.log, 1.0, 2.0, 0.0, 1e-6, 5, largest_ratio=1.0)
+    with pytest.raises(ValueError, match="positive starting points"):
+        measure.secant(math.log, -1.0, 2.0, 0.0, 1e-6, 5, largest_ratio=1.5)
+
+
 # settled_value
 
 @pytest.mark.parametrize("final, start, ratio", [(1.5, -0.4, 0.6), (0.2, 0.3, 0.5)])

@@ -159,10 +159,11 @@ def test_second_stall_fails(monkeypatch):
 # settings from signoff
 
 def test_context_outside_signoff_fails(monkeypatch):
-    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_CORNER"):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_TEMP",
+                 "SIGNOFF_CORNER"):
         monkeypatch.delenv(name, raising=False)
     monkeypatch.setenv("SIGNOFF_DIR", "/tmp")
-    with pytest.raises(SystemExit, match="SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_VDD, SIGNOFF_CORNER unset"):
+    with pytest.raises(SystemExit, match="SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_VDD, SIGNOFF_TEMP, SIGNOFF_CORNER unset"):
         spice.context()
 
 
@@ -172,6 +173,20 @@ def test_context_with_a_missing_header_fails(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "none.spice"))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
     monkeypatch.setenv("SIGNOFF_CORNER", "tt")
     with pytest.raises(SystemExit, match="SIGNOFF_HEADER names no file"):
         spice.context()
+
+
+# thermal voltage
+
+@pytest.mark.parametrize("temperature, volts", [(26.85, 0.0258520), (0.0, 0.0235382), (70.0, 0.0295704)])
+def test_thermal_voltage(temperature, volts):
+    assert spice.thermal_voltage(temperature) == pytest.approx(volts, rel=1e-5)
+
+
+@pytest.mark.parametrize("temperature", [-273.15, -300.0, "warm"])
+def test_thermal_voltage_refuses_impossible_temperatures(temperature):
+    with pytest.raises(ValueError):
+        spice.thermal_voltage(temperature)
