@@ -1,5 +1,8 @@
 * auxiliary amplifier loop of the regulated core mirror, broken by Tian's method
 
+* 10 pS from each node to ground, for Newton at slow_cold; no motional arm here
+.options rshunt=1e11
+
 vdd vdd 0 {vdd}
 
 * reference current with its source impedance

@@ -10,7 +10,7 @@ import spice
 
 END = 0.4
 UNITS = 8
-RATIO = 22
+RATIO = 8
 
 
 def expected_current(resistance, temperature):
@@ -48,6 +48,7 @@ def transient(settings, tag, supply, presets):
     deck += body
     deck += "".join(f".ic v({node})={value:.6f}\n" for node, value in presets.items())
     deck += ".options method=gear reltol=1e-4 abstol=1e-13 gmin=1e-15 itl4=100 chgtol=1e-16\n"
+    deck += spice.SHUNT
     deck += (f".control\ntran 1u {END} 0 5u uic\nset wr_singlescale\nset wr_vecnames\n"
              f"wrdata {tag}.txt i(vxo) v(xi) v(xdut.ia) v(xdut.vbp)\n.endc\n.end\n")
     spice.run(settings, tag, deck)

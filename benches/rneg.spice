@@ -2,6 +2,9 @@
 .include netlist/algtick_core.spice
 .include benches/crystal.spice
 
+* 10 pS from each node to ground, for Newton at slow_cold; no motional arm here
+.options rshunt=1e11
+
 vdd vdd 0 {vdd}
 vxo vss_xo 0 0
 xref vdd iref reference_source

@@ -35,7 +35,7 @@ def testbench(settings, arm_lines, logic_lines=None, clock_load=False):
 
 def rest_state(settings):
     """Operating point with no oscillation: every node, for presets and shifts."""
-    deck = spice.preamble(settings, "algtick rest state") + testbench(settings, [])
+    deck = spice.preamble(settings, "algtick rest state") + testbench(settings, []) + spice.SHUNT
     deck += ".control\nop\nprint all\n.endc\n.end\n"
     return spice.node_voltages(spice.run(settings, "rest", deck))
 
@@ -46,6 +46,7 @@ def driven(settings, current, presets, nodes, periods, tag):
     deck += testbench(settings, [f"iarm xo xi dc 0 sin(0 {current:.6e} {spice.FREQUENCY})"])
     deck += "".join(f".ic v({node})={value:.6f}\n" for node, value in presets.items())
     deck += ".options method=gear reltol=1e-4 abstol=1e-13 gmin=1e-15 itl4=100 chgtol=1e-16\n"
+    deck += spice.SHUNT
     step = spice.PERIOD / 100
     saved = ["v(xi)", "v(xo)", "v(xdut.ia)", "v(xdut.xreg.ga)", "i(vdd)", "i(vxo)"]
     last = "\n".join(f"print v({node})[length(time)-1]" for node in nodes)
@@ -113,14 +114,14 @@ def evaluate(settings, current, presets, nodes, tag, periods=20, runs=12):
 
 # seeds from the schematic's own searches (amplitude bench): the drive current, and the DC
 # shifts of xi, xo and ia from their rest values at the steady amplitude
-SEED_CURRENT = {"tt": 0.37e-6, "slow_cold": 0.30e-6, "fast_hot": 0.42e-6}
+SEED_CURRENT = {"tt": 0.374e-6, "slow_cold": 0.312e-6, "fast_hot": 0.443e-6}
 # xi - xo at the drive's zero crossing is the reactance times the current; about 7 pF of load
 SEED_REACTANCE = -1 / (2 * math.pi * 32768.0 * 7e-12)
 SWINGING_NODES = ("xi", "xo", "xdut.xreg.ga")
 SEED_SHIFT = {
-    "tt": {"xi": -0.15, "xo": -0.17, "xdut.ia": -0.13, "xdut.xreg.ga": -0.13},
-    "slow_cold": {"xi": -0.11, "xo": -0.12, "xdut.ia": -0.10, "xdut.xreg.ga": -0.10},
-    "fast_hot": {"xi": -0.18, "xo": -0.19, "xdut.ia": -0.15, "xdut.xreg.ga": -0.15},
+    "tt": {"xi": -0.167, "xo": -0.160, "xdut.ia": -0.130, "xdut.xreg.ga": -0.130},
+    "slow_cold": {"xi": -0.130, "xo": -0.116, "xdut.ia": -0.101, "xdut.xreg.ga": -0.101},
+    "fast_hot": {"xi": -0.209, "xo": -0.188, "xdut.ia": -0.158, "xdut.xreg.ga": -0.158},
 }
 
 

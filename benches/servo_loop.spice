@@ -1,6 +1,9 @@
 * gate-bias servo loop of the crystal amplifier, broken at the servo's sense input by Tian's method
 .include benches/crystal.spice
 
+* 10 pS from each node to ground, for Newton at slow_cold; no motional arm here
+.options rshunt=1e11
+
 vdd vdd 0 {vdd}
 vxo vss_xo 0 0
 

@@ -46,6 +46,11 @@ def preamble(settings, title):
     ])
 
 
+# 10 pS from every node to ground: without it Newton often fell back to a transient operating
+# point at slow_cold. Decks with the crystal's motional arm must go without it, because the arm's
+# inner nodes swing by hundreds of volts and the shunts would drain the resonator.
+SHUNT = ".options rshunt=1e11\n"
+
 RETRY_OPTIONS = ".options method=gear reltol=2e-4 abstol=1e-13 gmin=1e-15 itl4=200 chgtol=1e-16"
 
 

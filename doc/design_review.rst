@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, by reviewers who were given only the
-specification and the plan. They worked concrete cases through it by hand and reported
-only faults that they could show. A second reading of the plan added cases 4.1 and 4.2.
+The plan was reviewed before any circuit existed, against the specification and the plan
+alone. Concrete cases were worked through it by hand, and only faults that could be shown
+were reported. A second reading of the plan added cases 4.1 and 4.2.
 The findings below were merged and each was checked against the kit. No requirement
 was eased. Where the first circuits changed the plan, the change is listed as well, with
 the run that showed the need.
@@ -131,3 +131,83 @@ Changes made while building the first circuits
        three times on each slow edge (``squarer`` at tt).
      - The hysteresis is static, from cross-coupled loads, and the bench counts the
        crossings of each ramp (``squarer_single_edges``).
+
+Review of the first circuit
+---------------------------
+
+The first circuit was reviewed from a CI run on a clean clone, the steady waveforms at the
+three corners, a reading of every leaf and bench, and runs of amplitude, rneg, powerup and
+steady at corners outside CI. Each finding below has a test or run, and no requirement was
+eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - S1
+     - M1 left saturation every cycle. xo sat below 100 mV for 27% of the period at tt and
+       at 0 V for a third of it at fast_hot, where clipping set the amplitude.
+     - major
+     - M1 is six 0.3 um by 0.13 um gates in series, whose halo threshold lifts the gate's
+       DC level by about 0.2 V, and C2 is twice C1 at the same 7 pF load
+       (``doc/failures.rst``, "Drain clipped").
+     - ``amplitude`` prints ``xo_min_mv`` under the row ``drain_minimum`` (at least 100 mV)
+       at every corner.
+   * - S2
+     - The gate-bias servo's tail followed the core current, so its transconductance, and
+       its loss across the crystal, grew with the start-up current.
+     - major
+     - The servo's units take their gates from vbs, a diode in the splitter at a fixed
+       2 nA from IREF, so the tail is 2 nA and the sink 1 nA at every core current.
+     - ``rneg`` prints ``servo_gm_ns``, measured on a copy of the amplifier with its pins
+       held, and ``rneg`` holds its row at every corner.
+   * - S3
+     - The servo's sink diode ran at 2.8 UT, and xi reached 0 V at fast_hot with the sink's
+       output in triode.
+     - major
+     - MND runs at 10 nA as a 0.5 um by 40 um device, and ten such units in series sink
+       1 nA from xi. M1's higher gate level keeps xi's minimum up.
+     - ``steady`` prints ``xi_min_ut`` and ``sink_diode_ut`` under the rows
+       ``gate_minimum`` and ``sink_diode`` (each at least 4 UT) at every corner.
+   * - S4
+     - The servo loop had no stability figure.
+     - major
+     - Its sense input (MSA's gate) is now a port of pierce_amp, tied to xo in
+       algtick_core, so the loop can be broken there.
+     - ``servo_loop`` breaks it by Tian's method over 60 to 1000 nA of core current and
+       prints the worst margin under the row ``servo_phase_margin`` (at least 45 degrees)
+       and the crossover against 32.768 kHz.
+   * - S5
+     - ``reg_step`` divided the smaller excursion by the larger, so a growing ring read as
+       damped.
+     - major
+     - The post script ``benches/reg_step_post.py`` takes the next peak of opposite sign
+       over the first, in time order.
+     - ``tests/test_reg_step_post.py`` with decaying and growing rings, steps both ways and
+       garbled files.
+   * - S6
+     - No circuit fault was caught.
+     - minor
+     - Planted faults on the drawn blocks, listed in ``signoff/*.toml``; ``no_start_current``
+       stays as a listed miss.
+     - ``[[fault]]`` entries in ``signoff/algtick.toml`` and ``signoff/core_mirror.toml``.
+   * - S7
+     - MA's drain fell to 1.5 UT while regulating, and the 1 nA start-up sink was 10% of the
+       regulated branch current.
+     - major
+     - MA and the MB units are stacks of two 0.5 um by 0.13 um gates, whose threshold keeps
+       MA's drain at 4.6 UT or more at fast_hot. The start-up sink is 0.5 nA, twenty units
+       in series.
+     - ``amplitude`` prints ``ia_min_mv`` and ``ma_drain_min_ut`` under the row
+       ``regulator_headroom`` (at least 4 UT) at every corner.
+   * - S8
+     - ``steady`` stopped with "timestep too small" at the first clk edge after ready at slow
+       transistors, 1.3 V, 0 C with fast passives.
+     - major
+     - See ``doc/failures.rst``.
+     - ``steady`` at the crossings, ``make crossings``, recorded in ``doc/crossings.rst``.

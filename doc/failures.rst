@@ -165,3 +165,63 @@ Secant search of the mirror ratio bench
    plot, stops when vx is within 1 uV of the set point, and updates its slope only after vcas
    moved by more than 1 uV.
    Run: ``signoff sim signoff/core_mirror.toml core_mirror_ratio --corner tt --schematic``.
+
+Drain clipped by a gate bias at M1's own threshold
+   With one 4 um by 0.13 um M1 and equal load capacitors, xi and xo shared one DC level near
+   0.2 V, and the drain swung as far as the gate. At the steady amplitude xo sat below 100 mV
+   for 27% of each period at tt and at 0 V for a third of it at fast_hot, where the clipping,
+   not the regulator, set 420 mV pp. Longer channels do not help on this kit, because the
+   halo implant gives short gates the highest threshold: a 4 um by 1 um device needs 0.14 V
+   at 80 nA where a 4 um by 0.13 um one needs 0.27 V. M1 is now six 0.3 um by 0.13 um gates in
+   series, which need 0.49 V for the 500 nA peak at fast_hot, and C2 is twice C1 at the same
+   7 pF load, so the drain swings about half as far as the gate.
+   Run: ``amplitude`` at the three corners before and after.
+
+Regulator without hold at fast_hot
+   With MA and the MB units of 1 um by 8 um, the lv NMOS carries 1.5 nA at almost 0 V of gate
+   at fast_hot. A driven gate amplitude of 220 mV cut the regulated current only to 38% of
+   its start, and the steady amplitude there was 612 mV pp. A source follower that put MA's
+   drain one Vgs above the gates was tried first and dropped. Its output at 7 Mohm carried
+   the gate swing into the MB gates, and at fast_hot its own sink fell into triode, so MA's
+   drain came down with the gates anyway. Every unit is now two 0.5 um by 0.13 um gates in
+   series, which need 0.13 V at 1.5 nA at fast_hot and match to 10 mV. Stacks of four and
+   eight such gates matched better but made Newton fail at slow_cold.
+   Run: a driven-gate scratch deck (not kept in the project) at fast_hot and tt, ``amplitude``
+   at fast_hot, ``rneg`` at slow_cold.
+
+Steady amplitude spread with rhigh for RB
+   The start-up current is UT ln(K) / RB. With RB of rhigh (25% process spread, -2300 ppm/K)
+   it ran from 280 nA at slow_cold to 750 nA at fast_hot, and the gate amplitude from 224 to
+   378 mV pp. RB is now rppd (10% spread, +170 ppm/K), 1.2 Mohm, which gives 387 to 635 nA.
+   Run: ``rneg`` and ``amplitude`` at the three corners.
+
+Coupling to MA lost at fast_hot when R1 was halved
+   Halving R1 to 6 Mohm to damp the regulator put the corner of R1 Cc near 32 kHz. With rhigh
+   at its low corner and hot, MA saw 77% of the gate swing at fast_hot against 92% at
+   slow_cold, which widened the amplitude spread. R1 is back at 12 Mohm and Cf doubled to
+   30 pF, which keeps the ringing under 50% and MA's share at 85% or more.
+   Run: ``amplitude`` at the three corners, ``reg_step``
+  .
+
+Newton lost the operating point at slow_cold
+   After the stacked gates came in, ``op`` fell back to a transient operating point, which
+   stops after 10 us in a state that is no solution, in up to half of the runs at slow_cold
+   and some at tt. The failure moved with changes of 0.01 K. Two causes were found by
+   counting fallbacks over ten such runs. The squarer's keeper made its output stage a second
+   latch, and with it in place the servo bench fell back in 9 of 36 operating points; without
+   it, in none. The keeper is gone, and the squarer's rows still hold. The rest came from the
+   stacks' inner nodes, which float while the devices are off. The operating-point decks and
+   the driven runs now add 10 pS from every node to ground (rshunt), about 0.5% of the
+   smallest bias current. The whole-circuit decks with the crystal's motional arm must not,
+   because the arm's inner nodes swing by hundreds of volts and the shunts there drained the
+   resonator in a few periods.
+   Run: ``rneg`` and ``servo_loop`` at tt and slow_cold, ten runs each with the temperature
+   moved by 0.013 K, and ``steady`` at tt.
+
+Search stepping past the regulator's cut-off
+   At slow_cold the steady point lies close to the drive at which the regulator cuts the core
+   current off, and a driven run past it collapses: xo leaves the servo's reach and the run
+   never settles. The search's second point stepped 8% up from its seed and fell there. The
+   second point now steps 4% toward the root from the first, and every secant step is held
+   within a factor of 1.12.
+   Run: ``amplitude`` at slow_cold.

@@ -28,15 +28,15 @@ def standin(tmp_path, **params):
 # guard arithmetic
 
 def test_expected_current_at_room_temperature():
-    # 8 x 25.865 mV x ln 22 / 2.71 Mohm
-    assert powerup.UNITS == 8 and powerup.RATIO == 22
-    assert powerup.expected_current(2.71e6, 27.0) == pytest.approx(236.0e-9, rel=1e-3)
+    # 8 x 25.865 mV x ln 8 / 2.71 Mohm
+    assert powerup.UNITS == 8 and powerup.RATIO == 8
+    assert powerup.expected_current(2.71e6, 27.0) == pytest.approx(158.8e-9, rel=1e-3)
 
 
 @pytest.mark.parametrize("resistance, temperature, current", [
-    (2.71e6, 125.0, 313.1e-9),
-    (2.71e6, -40.0, 183.3e-9),
-    (1.355e6, 27.0, 472.0e-9),
+    (2.71e6, 125.0, 210.6e-9),
+    (2.71e6, -40.0, 123.3e-9),
+    (1.355e6, 27.0, 317.5e-9),
 ])
 def test_expected_current_follows_temperature_and_rb(resistance, temperature, current):
     assert powerup.expected_current(resistance, temperature) == pytest.approx(current, rel=1e-3)
