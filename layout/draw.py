@@ -9,6 +9,9 @@ LAYERS = {
     "Metal1": (8, 0),
     "Metal2": (10, 0),
     "Metal3": (30, 0),
+    "Metal4": (50, 0),
+    "Metal5": (67, 0),
+    "TopMetal1": (126, 0),
     "NWell": (31, 0),
 }
 
