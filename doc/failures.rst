@@ -165,3 +165,32 @@ Secant search of the mirror ratio bench
    plot, stops when vx is within 1 uV of the set point, and updates its slope only after vcas
    moved by more than 1 uV.
    Run: ``signoff sim signoff/core_mirror.toml core_mirror_ratio --corner tt --schematic``.
+
+Tie strips of the sink row too close for their pSD
+   The first pierce_amp script drew the ptap1 ring of the sink row as two columns and two rows
+   0.3 um apart. Each ptap1 draws pSD 0.03 um beyond its diffusion, so the pSD gaps were
+   0.24 um, under the 0.31 um of pSD.b, at four corners. The rows now stop 0.5 um short of the
+   columns and are joined to them in Metal1.
+   Run: ``signoff run signoff/pierce_amp.toml --only drc`` on the first draft.
+
+Current-source row tied at one end only
+   The same run found eight LU.a violations in the current-source row. Its 20 um channels had
+   an ntap1 strip only beside their sources, which left the far end of each unit 21.7 um from
+   the tie, beyond the 20 um of LU.a. A second strip beyond the drain tracks, joined to the
+   first in Metal3 under the row, brings every P+ within 12 um of a tie.
+   Run: ``signoff run signoff/pierce_amp.toml --only drc`` on the first draft.
+
+Pins coupled across the capacitor array
+   With the capacitor columns 4 um apart and the xo link 3 um above the array, the extraction
+   gave 7.1 fF between xi and xo, about 5 fF across the two column gaps between the C1 plates
+   and the C2 plates and 2 fF from the link over the C1 column. Both distances are now 8 um,
+   and the extraction gives 0.02 fF. The cell grew by 2,900 um2.
+   Run: ``signoff run signoff/pierce_amp.toml --only lvs,pex`` at each spacing.
+
+Amplifier bench settled with M1 off
+   The first ``pierce_amp_rneg`` deck drove xo from an ideal 380 nA source with 100 Mohm. Its
+   operating point had xo at 5.0 V, above the rail, with MSA's gate far above its source, tail
+   at 23 mV, xi at 2 mV and M1 off, and rneg read -74 kohm at tt. The mirror's output can never
+   pull xo above vdd, so the deck now takes its current from a long PMOS copy of the mirror, and
+   it fails when M1 carries less than 340 nA.
+   Run: ``signoff sim signoff/pierce_amp.toml pierce_amp_rneg --corner tt,slow_cold,fast_hot --schematic``.

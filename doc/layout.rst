@@ -196,3 +196,209 @@ less than a degree.
 Each configuration took about 6 s of wall time, most of it the DRC. The decks used 0.9 to
 1.2 s of CPU for core_mirror_ratio and under 0.05 s for aux_amp_setpoint at each corner,
 and 1.7 to 2.7 s for aux_loop and 0.5 s for bias_line.
+
+Layout of pierce_amp
+--------------------
+
+``layout/pierce_amp.py`` draws the crystal amplifier in the same way, from the kit's nmos,
+pmos, cmim, ntap1, ptap1 and via_stack PCells and the primitives of ``layout/draw.py``, which
+now also knows Metal4, Metal5 and TopMetal1. The counts and sizes of every group (the stacked
+gates of M1, the capacitor unit, the servo units and their order) are constants at the top of
+the script. The cell is 181.6 um by 167.8 um (30,469 um2), and the six capacitor units take
+17,496 um2 of it. Unlike core_mirror and aux_amp, the cell is not turned, so the servo units
+lie with their channels along x and each row of units runs upwards.
+
+Floorplan
+~~~~~~~~~
+
+The load capacitors fill the upper part of the cell as an array of three columns and two rows.
+Below the array, a band 33 um high holds from left to right the sink row (MND and MNS), the
+current-source row (MT and MS) in a well on vdd, and the steering pair (MSA and MSB) in a well
+of its own on tail. M1 sits under the gap between the C1 column and the right C2 column, with
+xi reaching it from the left and xo from the right. Four trunks in Metal3 join the rows: vss
+and xi just under the array, bias over the current-source row, and tail under the pair.
+
+.. list-table:: Unit order
+   :header-rows: 1
+
+   * - Group
+     - Order
+   * - capacitor array, lower row
+     - C2A, C1A, C2B
+   * - capacitor array, upper row
+     - C2C, C1B, C2D
+   * - M1, left to right
+     - M1F (source on vss_xo), M1E, M1D, M1C, M1B, M1A (drain on xo)
+   * - sink row, bottom to top
+     - dummy, MNS1 to MNS5, MND, MNS6 to MNS10, dummy
+   * - current-source row, bottom to top
+     - dummy, MS1, MS2, MT, MS3, MS4, MS5, dummy
+   * - steering pair, bottom to top
+     - dummy, MSA, MSB, MSB, MSA, dummy
+
+Matching
+~~~~~~~~
+
+The six capacitors are equal 54 um units in one array, drawn by the cmim PCell with its own
+top plate. C1 takes the middle column, so the centroids of C1 and C2 are both at the centre of
+the array. Each column is bridged in TopMetal1 between its rows. The two xo columns are joined
+by a TopMetal1 link 8 um above the array, and every bottom plate lies in one Metal5 plate on
+vss_xo.
+
+MND is at the centre of the sink row, which is also the centroid of the ten MNS units. The MNS
+units alternate in direction, so every series node of the stack is a short Metal1 strap at one
+end of the row, and the link from MNS5 to MNS6 passes MND in Metal2. MT is the third of the six
+active units of the current-source row, half a pitch from the middle of the row and 0.6 pitch
+from the centroid of MS, the nearest that six places allow. MSA and MSB are each two 1 um wide
+units in parallel, placed A B B A with a common centroid. LVS merges each pair of units into the
+2 um device of the schematic.
+
+The six gates of M1 are abutted PCells that share their diffusion. One poly bar above the
+channel is contacted at every gate, and the inner source and drain strips are lengthened below
+the channel to the minimum Metal1 area.
+
+Wells and substrate ties
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+vss alone ties the substrate. A ptap1 ring surrounds the sink row, whose farthest N+ is 13 um
+from it, and a ptap1 strip on the vss trunk lies 3 um below M1. vss_xo reaches the source of
+M1F and the bottom plates through a Metal5 tab and the plate itself, with no tie. The
+current-source row has a 1 um ntap1 strip at each end of its 20 um channels, joined in Metal3,
+because one strip leaves the far end of the channel outside LU.a. The steering pair's well has
+one ntap1 strip on tail.
+
+Ports
+~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Place
+   * - xi
+     - Metal3
+     - xi trunk, beside the drop from C1A
+   * - xo
+     - Metal1
+     - strap from M1A's drain to the drop to C2B
+   * - vss_xo
+     - Metal2
+     - via stack from M1F's source to the Metal5 tab
+   * - vss
+     - Metal1
+     - left strip of the sink row's ring
+   * - vdd
+     - Metal1
+     - left ntap1 strip of the current-source row
+   * - vbs
+     - Metal2
+     - gate line of MT and MS, above the row
+   * - sense
+     - Metal2
+     - gate line of MSA, above the pair
+
+Extracted capacitance
+~~~~~~~~~~~~~~~~~~~~~
+
+The pins carry the following wiring in the extraction of ``signoff run
+signoff/pierce_amp.toml`` on commit dcecd8e. The schematic had estimated 20 fF on each pin.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node
+     - To vss
+     - To vss_xo
+     - To other nets
+     - Total
+   * - xi
+     - 22.3 fF
+     - 19.2 fF
+     - 1.2 fF to bias, 1.2 fF to tail
+     - 44.5 fF
+   * - xo
+     - 39.5 fF
+     - 32.7 fF
+     -
+     - 72.3 fF
+
+The capacitance between xi and xo is 0.02 fF. With the columns 4 um apart and the xo link 3 um
+above the array it was 7.1 fF, which adds to the crystal's shunt capacitance (see
+``doc/failures.rst``). The whole wiring is 392 fF. Most of it lies between the Metal5 plate on
+vss_xo and the substrate (171 fF) and on bias (73 fF, mostly to vss along the sink row), where
+it loads no signal.
+
+Sign-off
+~~~~~~~~
+
+``signoff/pierce_amp.toml`` is of kind analog with the three corners of the specification.
+Its row holds the specification's start-up limit on the extracted block alone.
+``benches/pierce_amp_rneg.spice`` drives xo with 380 nA from a PMOS copy of the mirror's output,
+just under the lowest start-up core current of any corner (387 nA at slow_cold in ``rneg``). It
+makes vbs with a copy of the splitter's diode on 2 nA, ties sense to xo, and loads the pins with
+the crystal's 1.3 pF shunt, 1.5 pF of pad and board on each pin, the regulator's Cc and R1 on xi
+and the squarer's input pair on both. A test current between xo and xi gives the negative
+resistance at 32.768 kHz. The deck fails when M1 carries less than 340 nA.
+
+The figures below are from a checkout of commit dcecd8e after ``make all``. ``signoff run
+signoff/pierce_amp.toml`` gave SIGNOFF PASS with zero DRC errors, a unique LVS match of 31
+devices and 7 ports, and the row met at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row and limit
+     - tt
+     - slow_cold
+     - fast_hot
+   * - pierce_amp_rneg, at least 350 kohm (extracted)
+     - 395.7
+     - 369.2
+     - 421.4
+   * - pierce_amp_rneg on the schematic (``signoff sim --schematic``)
+     - 398.1
+     - 371.4
+     - 424.0
+
+With the layout key of pierce_amp in ``signoff/algtick.toml``, ``signoff sim
+signoff/algtick.toml rneg`` and ``servo_loop`` at the three corners simulate the extracted
+netlists of pierce_amp, core_mirror and aux_amp, and the schematics of the other blocks.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - slow_cold
+     - fast_hot
+   * - rneg, extracted pierce_amp
+     - at least 350 kohm
+     - 506.9
+     - 388.0
+     - 654.1
+   * - rneg, pierce_amp as schematic without wire loads
+     - at least 350 kohm
+     - 510.1
+     - 390.3
+     - 658.2
+   * - servo_phase_margin, extracted pierce_amp
+     - at least 45 deg
+     - 52.18
+     - 50.01
+     - 54.52
+   * - servo_phase_margin, every block as schematic
+     - at least 45 deg
+     - 52.20
+     - 50.00
+     - 54.62
+
+The extracted pins cost rneg 0.6% at every corner, about what 44 fF on xi and 72 fF on xo take
+from C1 and C2. The servo's worst margin stays at 60 nA of core current, and its crossover is
+1.62 kHz at most, 20 times below the oscillation. ``benches/rules.py pierce_amp`` finds no LU.b
+and no wide-spacing violation.
+
+``signoff run signoff/pierce_amp.toml`` took 8 s of wall time and 15 s of CPU, most of it the
+DRC. The deck used 0.05 to 0.33 s of CPU at each corner, ``rneg`` 1.8 to 2.9 s and
+``servo_loop`` 22 to 41 s.

@@ -65,6 +65,11 @@ netlists. On that clone, aux_phase_margin was 74.46, 74.42 and 75.26 degrees at 
 slow_cold and fast_hot, and bias_line 0.234 % at tt. The table above still holds the
 schematic run. The layout and its figures are in `doc/layout.rst`.
 
+pierce_amp has been drawn since, and `signoff/pierce_amp.toml` signs it off with its own
+negative-resistance row (SIGNOFF PASS at commit dcecd8e). In `signoff sim signoff/algtick.toml`
+on that commit, with the extracted netlist of pierce_amp, rneg was 506.9, 388.0 and
+654.1 kohm and servo_phase_margin 52.2, 50.0 and 54.5 degrees at tt, slow_cold and fast_hot.
+
 supply_current and startup_growth are judged at tt alone, as their locked rows set. The
 planted fault `ready_on_rising_edge` is caught by logic_bench. The planted fault
 `no_start_current` is not caught, because the regulator starts from leakage at every corner
