@@ -10,6 +10,9 @@ LAYERS = {
     "Metal2": (10, 0),
     "Metal3": (30, 0),
     "NWell": (31, 0),
+    "Metal4": (50, 0),
+    "Metal5": (67, 0),
+    "TopMetal1": (126, 0),
 }
 
 PINS = {
@@ -35,7 +38,8 @@ def device(layout, kind, **params):
 
 
 def place(top, cell, x, y):
-    return top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(x, y)))
+    # two integers would select DTrans(rotation, mirror) and drop the displacement
+    return top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(float(x), float(y))))
 
 
 def layer(layout, name, table=LAYERS):

@@ -1,4 +1,4 @@
-DRAWN := core_mirror aux_amp
+DRAWN := core_mirror aux_amp regulator
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 .PHONY: layout
