@@ -165,3 +165,46 @@ Secant search of the mirror ratio bench
    plot, stops when vx is within 1 uV of the set point, and updates its slope only after vcas
    moved by more than 1 uV.
    Run: ``signoff sim signoff/core_mirror.toml core_mirror_ratio --corner tt --schematic``.
+
+CF over the largest MIM device
+   CF as one cmim of 141 um square is 19,881 um2, and MIM.g of the kit's deck allows
+   5625 um2 for one MIM device. CF is drawn as four plates of 70.5 um in parallel, which LVS
+   merges into the schematic's one device, and the script refuses a split whose plates exceed
+   MIM.g.
+   Run: the kit's KLayout decks on a trial GDS with one 141 um cmim (not kept in the project).
+
+Top plates of CF closer than TM1.b
+   The four plates of CF were first placed 1.2 um apart, where their Metal5 enclosures meet,
+   on the 0.47 um inset of the top plate that CC has. The cmim PCell centres its field of
+   cuts, and at 70.5 um the inset is 0.03 um, so the top plates were 1.14 um apart, under the
+   1.64 um of TM1.b, along every gap and across the middle corner. The script now reads the
+   top plate from the PCell, spaces the plates for 1.7 um between top plates, and joins the
+   bottom plates with one Metal5 rectangle.
+   Run: ``signoff run signoff/regulator.toml --only drc,lvs,pex``.
+
+Wire loads left in the regulator's schematic
+   LVS refused the schematic because it held ideal elements, the three cap_cpara wire loads
+   CW1 to CW3. They are removed from ``xschem/regulator.dev`` now that the extraction gives
+   the wiring.
+   Run: ``signoff run signoff/regulator.toml --only drc,lvs,pex``.
+
+KLayout transformations built from numbers
+   R1 was first turned with ``DTrans(DTrans.R180, False, x, y)``, and ``make layout`` stopped
+   with a TypeError in DTrans, because DTrans.R180 is a transformation, not a rotation code.
+   It is now ``DTrans(DTrans.R180, DVector(x, y))``. In a trial GDS a via stack placed with
+   two integer coordinates landed mirrored at the origin, because ``DTrans`` reads two
+   integers as rotation and mirror. ``place`` in ``layout/draw.py`` now converts its
+   coordinates to floats, which leaves core_mirror and aux_amp unchanged.
+   Run: ``make layout`` on the first draft of ``layout/regulator.py``, and a trial GDS (not
+   kept in the project).
+
+Start-up bench on a transient operating point
+   At slow_cold the first run of ``regulator_start`` gave 0.50 nA. Gmin stepping and source
+   stepping had both failed, and ngspice had fallen back to a transient operating point that
+   was no DC solution, with PB carrying only the 0.5 nA start-up sink, ia at -1 mV and PA's
+   current at -24 nA. The first check, 2 ms of transient from that point, did not move the
+   current, because 0.5 nA charges CF by only 17 mV per ms. The configuration now sets
+   rshunt = 1e11, as algtick's does, and source stepping then converges to 48.3 nA. The bench
+   also fails when ia or xi moves by more than 1 mV in the transient, which the failed point
+   does by 0.47 V.
+   Run: ``signoff sim signoff/regulator.toml regulator_start --corner tt,slow_cold,fast_hot``.

@@ -196,3 +196,264 @@ less than a degree.
 Each configuration took about 6 s of wall time, most of it the DRC. The decks used 0.9 to
 1.2 s of CPU for core_mirror_ratio and under 0.05 s for aux_amp_setpoint at each corner,
 and 1.7 to 2.7 s for aux_loop and 0.5 s for bias_line.
+
+Layout of the regulator
+-----------------------
+
+``layout/regulator.py`` places the kit's nmos, rhigh, rppd, cmim, ptap1 and via_stack PCells
+and draws the wiring with the primitives of ``layout/draw.py``, whose layer table now also
+holds Metal4, Metal5 and TopMetal1. Every count and size of the device list is a named
+constant at the top of the script, and the floorplan follows them, so a longer RB or a
+larger CF only moves the parts. The cell is drawn in its final orientation.
+
+Floorplan
+~~~~~~~~~
+
+The cell is 159.8 um by 207.3 um (33,116 um2). R1 runs up the left edge, CF fills the lower
+right, and a band above CF holds CC, the matched array and RB.
+
+.. list-table:: Parts, in um from the lower left corner
+   :header-rows: 1
+
+   * - Part
+     - Place
+     - Size
+   * - R1
+     - x 0 to 13.8, whole height, turned by 180 degrees so that both ends are at the top
+     - 13.8 by 205.0
+   * - CF
+     - x 15.8 to 159.8, y 4.2 to 148.2, four plates
+     - 144.0 by 144.0
+   * - CC
+     - x 15.8 to 50.7, y 170.7 to 205.6
+     - 34.9 by 34.9
+   * - array, MBC and their ptap1 ring
+     - x 41.3 to 60.1, y 151.7 to 168.7, under the right edge of CC
+     - 18.9 by 17.0
+   * - RB
+     - x 63.1 to 90.6, y 149.4 to 203.6, both ends down
+     - 27.4 by 54.2
+
+Neither resistor lies under a capacitor plate. R1's ga end is next to CC, and its ia end
+reaches the array along the top edge in Metal2.
+
+Matched array
+~~~~~~~~~~~~~
+
+A unit is two nmos PCells of 0.5 um by 0.13 um, the second shifted by 0.51 um so that its
+source strip lies on the first's drain strip. The middle node is contacted, and a poly bar
+above the active joins both gates to one contact between them. Every unit is drawn alike and
+has the same orientation, with the drain (ia or nb) on the left strip and the source (vss or
+sb) on the right.
+
+The 25 units form a 5 by 5 grid at a pitch of 2.4 um by 3.0 um. MA is at the centre, the
+eight MB units around it, and the 16 units of the outer ring are dummies. One Metal1 plate
+covers the strips and gate contacts of every dummy and ties them to the ptap1 ring on vss.
+
+.. list-table:: Units, rows from the top
+   :header-rows: 0
+
+   * - dummy
+     - dummy
+     - dummy
+     - dummy
+     - dummy
+   * - dummy
+     - MB
+     - MB
+     - MB
+     - dummy
+   * - dummy
+     - MB
+     - MA
+     - MB
+     - dummy
+   * - dummy
+     - MB
+     - MB
+     - MB
+     - dummy
+   * - dummy
+     - dummy
+     - dummy
+     - dummy
+     - dummy
+
+Each of the three inner rows has three Metal2 lines: ia over the gate contacts, and nb and sb
+below the row. Metal3 straps over both dummy columns join the rows, one for each of ia, nb
+and sb on each side. In MA's row the three lines are broken around MA. MA's drain rises in
+Metal1 to the ia line. Its gate is taken up in Metal4 for 9.6 um into CC's bottom plate and
+crosses the top row's ia line once, at right angles and two levels above it. Together with
+3 um of Metal5 from R1's end, that is all of ga's wire. MA's source is taken down in Metal4
+through the bottom row and the ring to CF's bottom plates, with a via to the dummies' plate
+on the way.
+
+MBC is placed right of the array inside the ring, with its source on the right nb strap. The
+right sb strap runs down out of the ring to RB's sb end, the right ia strap up to the ia line
+along the top edge, and the left ia strap down to CF's top plates.
+
+Capacitors and substrate ties
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+MIM.g limits one MIM device to 5625 um2, so CF is four plates of 70.5 um in parallel, which
+LVS merges into the schematic's 141 um device. One Metal5 rectangle joins the bottom plates
+on vss, and TopMetal1 bridges 10 um wide join the top plates on ia. The cmim PCell centres
+its field of cuts, so the inset of its top plate changes with its size (0.03 um at 70.5 um,
+0.47 um at 33.7 um). The script reads the top plate from the PCell and spaces the plates
+1.765 um apart, which leaves 1.7 um between top plates against the 1.64 um of TM1.b. CC
+keeps the schematic's order, xi on the top plate and ga on the bottom plate. xi is brought
+down from the top plate to a Metal2 pad below CC.
+
+The ptap1 ring is 1 um wide. No N+ Activ lies more than 7.5 um from it, against the 20 um of
+LU.b, and ``benches/rules.py regulator`` finds no LU.b or wide-metal spacing violation. Only
+vss ties the substrate, which is also the body of R1 and RB. R1, RB, CC and CF hold no N+
+Activ.
+
+Ports
+~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Place (Metal2)
+   * - xi
+     - pad below CC's left part
+   * - ia
+     - line along the top edge, left of the right ia strap
+   * - vbp
+     - MBC's drain
+   * - vcn
+     - MBC's gate contact
+   * - vss
+     - left side of the ptap1 ring
+
+Extraction
+~~~~~~~~~~
+
+Magic finds 512.6 fF of wiring. 404 fF of it is the substrate capacitance of the resistor
+bodies (268 fF for R1, 136 fF for RB), which Magic puts on nodes of their own that connect to
+nothing. The extracted netlist leaves them floating, and the kit's rhigh and rppd models hold
+that capacitance already. The nets carry the following, against the wire loads that the
+schematic had.
+
+.. list-table:: Extracted capacitance, fF
+   :header-rows: 1
+
+   * - Net
+     - Total
+     - Largest part
+     - Schematic wire load
+   * - ia
+     - 75.9
+     - 66.5 to vss
+     - none
+   * - ga
+     - 17.1
+     - 13.5 to vss, mostly CC's bottom plate, 2.2 to xi, 0.8 to ia
+     - 3
+   * - nb
+     - 11.4
+     - 4.7 to sb
+     - 5
+   * - sb
+     - 11.9
+     - 4.7 to nb, 3.9 to vss
+     - 3
+   * - xi
+     - 7.5
+     - 5.0 to vss
+     - none
+
+Sign-off of the regulator
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``signoff/regulator.toml`` is of kind analog, with the three corners of the specification.
+Its options add rshunt = 1e11, as algtick's configuration does, without which the operating
+point at slow_cold does not converge (see doc/failures.rst).
+
+``benches/regulator_start.spice`` drives the regulator's ports as core_mirror and the splitter
+do. PB's cascoded diode (a 1 um by 10 um unit and a 4 um by 2 um cascode) sits on vbp, and
+PA returns its current into ia through its own cascode. vcp comes from two unit diodes on
+5 nA, and vcn from the splitter's PN and NN stack on 5 nA behind 10 Gohm. vbp also carries
+the 0.5 nA start-up sink and 0.2 pF of PMOS gates, and xi is held at 0.55 V through 100 Mohm
+with 8.5 pF. The figure is PB's current at the operating point, which the eight PO units copy
+into M1. The bench then runs 2 ms of transient from that point and fails when the current
+moves by more than 1% or ia or xi by more than 1 mV.
+
+rneg follows the core current. Before the regulator was drawn, rneg gave 508.95, 389.35 and
+656.9 kohm at tt, slow_cold and fast_hot (``signoff sim signoff/algtick.toml rneg`` on
+commit eca7acf), where this bench gives 62.45, 48.31 and 78.58 nA. The specification's
+350 kohm then needs 42.9, 43.4 and 41.9 nA, so the limit is 43.5 nA.
+
+The figures below come from ``signoff run signoff/regulator.toml`` on a clean clone of
+commit 658a1b0. The verdict is SIGNOFF PASS, with zero DRC errors and a unique LVS match.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - slow_cold
+     - fast_hot
+   * - regulator_start, PB's current at start-up (nA)
+     - at least 43.5
+     - 62.45
+     - 48.31
+     - 78.58
+   * - drop across RB (mV)
+     -
+     - 66.3
+     - 56.0
+     - 75.8
+   * - UT ln 8 at the corner's temperature (mV)
+     -
+     - 53.8
+     - 48.9
+     - 61.5
+   * - ia (mV)
+     -
+     - 389.4
+     - 471.6
+     - 297.1
+
+The stacked short units carry 1.15 to 1.23 times the drop of the ideal law across RB. The
+schematic gives the same currents within 0.02%.
+
+With the regulator's layout key in ``signoff/algtick.toml``, ``signoff sim
+signoff/algtick.toml rneg reg_step bias_line`` on the same clone gave the following. The
+schematic column is the same run on a clean clone of commit eca7acf, with the regulator's
+wire loads. pierce_amp, bias_splitter and squarer are still schematics there.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - slow_cold
+     - fast_hot
+     - Schematic, tt, slow_cold, fast_hot
+   * - rneg
+     - at least 350 kohm
+     - 508.04
+     - 388.74
+     - 655.48
+     - 508.95, 389.35, 656.90
+   * - regulator_ringing
+     - at most 50 %
+     - 31.58
+     - 42.25
+     - 19.37
+     - 31.45, 42.12, 19.25
+   * - bias_line
+     - at most 2 %
+     - 0.430
+     - 0.439
+     - 0.409
+     - 0.430, 0.439, 0.409
+
+The configuration took 11 s of wall time on two cores, most of it the DRC. regulator_start
+used 0.38, 1.36 and 0.26 s of CPU at tt, slow_cold and fast_hot, rneg 6.2, 1.7 and 3.2 s,
+reg_step 4.0, 3.8 and 4.2 s, and bias_line 0.9, 0.7 and 0.8 s.

@@ -65,6 +65,10 @@ netlists. On that clone, aux_phase_margin was 74.46, 74.42 and 75.26 degrees at 
 slow_cold and fast_hot, and bias_line 0.234 % at tt. The table above still holds the
 schematic run. The layout and its figures are in `doc/layout.rst`.
 
+The regulator is drawn too, and `signoff/regulator.toml` signs it off on its start-up branch
+current (SIGNOFF PASS on a clean clone of commit 658a1b0). rneg, regulator_ringing and
+bias_line on its extracted netlist are in `doc/layout.rst`.
+
 supply_current and startup_growth are judged at tt alone, as their locked rows set. The
 planted fault `ready_on_rising_edge` is caught by logic_bench. The planted fault
 `no_start_current` is not caught, because the regulator starts from leakage at every corner
