@@ -38,7 +38,8 @@ def device(layout, kind, **params):
 
 
 def place(top, cell, x, y):
-    return top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(x, y)))
+    # two integers would select DTrans(rotation, mirror) and drop the displacement
+    return top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(float(x), float(y))))
 
 
 def layer(layout, name, table=LAYERS):

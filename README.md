@@ -69,6 +69,9 @@ pierce_amp has been drawn since, and `signoff/pierce_amp.toml` signs it off with
 negative-resistance row (SIGNOFF PASS at commit dcecd8e). In `signoff sim signoff/algtick.toml`
 on that commit, with the extracted netlist of pierce_amp, rneg was 506.9, 388.0 and
 654.1 kohm and servo_phase_margin 52.2, 50.0 and 54.5 degrees at tt, slow_cold and fast_hot.
+The regulator is drawn too, and `signoff/regulator.toml` signs it off on its start-up branch
+current (SIGNOFF PASS on a clean clone of commit 658a1b0). rneg, regulator_ringing and
+bias_line on its extracted netlist are in `doc/layout.rst`.
 
 supply_current and startup_growth are judged at tt alone, as their locked rows set. The
 planted fault `ready_on_rising_edge` is caught by logic_bench. The planted fault
