@@ -2,25 +2,67 @@
 
 algtick is a 32.768 kHz amplitude-regulated Pierce crystal oscillator for the always-on
 real-time clock of a battery power-management chip, on IHP SG13G2 with sg13_lv devices at
-1.1 to 1.3 V. A single NMOS drives the crystal. Its bias comes from a regulated PMOS mirror,
-whose input is the current of Vittoz's weak-inversion amplitude regulator. At start-up the
-regulator gives its full current, and as the gate amplitude grows its average current falls,
-so the oscillator settles where it only just sustains a 70 kohm crystal. A comparator between
-gate and drain squares the clock, and a counter releases it after a fixed number of cycles.
+1.1 to 1.3 V. One NMOS amplifier drives the crystal. Its bias comes from a regulated PMOS
+mirror, whose input is the current of Vittoz's weak-inversion amplitude regulator. At start-up
+the regulator gives its full current, and as the gate amplitude grows its average current
+falls, so the oscillator settles where it only just sustains a 70 kohm crystal. A comparator
+between gate and drain squares the clock, and a counter releases it after a fixed number of
+cycles.
 
 ```
              vdd ──────────────┬──────────────────────┬──────────────────┐
                                │                      │                  │
  iref ─► bias_splitter ──vcp──►│ core_mirror ◄─vcas── aux_amp ◄── vx     │
-           │ vcn, istart, isq  │ PB PA PR, 8 x PO                        │
-           ▼                   │ vbp           iout                      │
-        regulator ◄──── ia ────┘               ▼                         │
-        MA, 22 x MB, RB, R1, Cc, Cf            xo ─┬─ crystal ─┬─ xi     │
-           ▲ xi through Cc                         pierce_amp (M1, C1, C2,
-           │                                        gate-bias servo)     │
+           │ vcn, istart,      │ PB PA PR, 8 x PO                        │
+           │ isq, vbs          │ vbp           iout                      │
+           ▼                   │               ▼                         │
+        regulator ◄──── ia ────┘               xo ─┬─ crystal ─┬─ xi     │
+        MA, 8 x MB, RB, R1, Cc, Cf                 pierce_amp (M1, C1, C2,
+           ▲ xi through Cc                          gate-bias servo on vbs)
+           │                                                             │
         squarer (xi against xo) ─► clk_sq ─► sg13g2_and2_1 ─► clk        │
                                       └─► clk_ready ─► ready ─┘          │
 ```
+
+M1 is six 0.3 um by 0.13 um gates in series. On this kit the halo implant gives short gates
+the highest threshold, so the stack needs about 0.49 V for its 500 nA peak at fast_hot,
+and the crystal's pins sit high enough for xi and xo to swing without reaching ground. C2 is
+twice C1 at the same 7 pF load, so the drain swings about half as far as the gate. The
+regulator's units, MA and the eight MB, are pairs of 0.5 um by 0.13 um gates in series for
+the same reason: at fast_hot a long lv device conducts nanoamperes with no gate voltage, and
+the regulator would lose its hold. RB is rppd, whose 10% spread keeps the start-up current
+within 387 to 635 nA from slow_cold to fast_hot.
+
+The specification asks for M1's gate to be biased from its drain through a weak-inversion
+MOS pseudo-resistor. algtick departs from that. Its gate bias is a saturating weak-inversion
+differential pair (MSA, MSB) that steers a fixed 2 nA tail into xi while xi sits below xo,
+against a constant 1 nA sink (MND and ten series units MNS). The DC settles where xi spends
+exactly half of each period below xo, which is also what the squarer compares, so the duty
+cycle does not depend on the drain's harmonics. A single or anti-series MOS pseudo-resistor
+rectifies the swing it sees: with the first such element xo sat 70 mV above xi and the
+comparator's input spent 37% of each period above zero (``doc/failures.rst``, "Gate bias
+rectified by the drain's harmonics", ``amplitude`` at tt). The pair's currents come from the
+splitter, not from the core current, so its transconductance stays between 14 and 18 nS
+at every corner and start-up current (``rneg`` prints it as ``servo_gm_ns``). R1, which biases MA's gate
+from ia, is a linear 12 Mohm rhigh resistor rather than a pseudo-resistor, for the same
+reason: it sees the full gate swing through Cc and must not shift MA's DC.
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| vdd | supply | 1.1 to 1.3 V, analog and logic |
+| vss | ground | substrate and every block but the oscillator's return |
+| vss_xo | ground | source of M1 and bottom plates of C1 and C2, joined to vss off the IP |
+| xi | analog | crystal pin at M1's gate |
+| xo | analog | crystal pin at M1's drain |
+| iref | input | 20 nA reference current from the power-management chip, sunk from vdd |
+| ready | input of the clock gate | clock-ready flag from clk_ready |
+| clk | output | the released clock, low until ready |
+| clk_sq | output | the squared clock, to clk_ready |
+
+clk_ready is a separate digital block (``rtl/clk_ready.sv``) with the inputs clk_sq and rst_n
+and the output ready.
 
 ## Results
 
