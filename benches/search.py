@@ -61,7 +61,7 @@ def driven(settings, current, presets, nodes, periods, tag):
     return waves, final
 
 
-def evaluate(settings, current, presets, nodes, tag, periods=20, runs=12):
+def evaluate(settings, current, presets, nodes, tag, periods=20, runs=18):
     """Large-signal negative resistance at one drive current, run on until the slow nodes settle.
 
     Each run starts from the last one's final state, which sits at a whole number of drive

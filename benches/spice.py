@@ -77,14 +77,31 @@ def _run_once(settings, name, deck):
     result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
     log = result.stdout + result.stderr
     (folder / f"{name}.log").write_text(log)
-    # ngspice echoes the title after "Circuit:", and a title may name an error amplifier
-    fatal = [line for line in log.splitlines()
-             if re.search(r"\berror\b|timestep too small|singular matrix|aborted", line, re.I)
-             and "no error" not in line.lower() and not line.startswith("Circuit:")]
+    fatal = fatal_lines(log)
     if result.returncode != 0 or fatal:
         detail = fatal[0] if fatal else f"exit code {result.returncode}"
         raise RuntimeError(f"ngspice failed on {path}: {detail}")
     return log
+
+
+def fatal_lines(log):
+    """Lines of an ngspice log that void its run.
+
+    An operating point that falls back to a transient stops after a few microseconds in a
+    state that need not be a solution, so it voids the run. A singular matrix met while gmin
+    or source stepping still completes is a warning only; if stepping fails, the fallback
+    to a transient follows and voids the run.
+    """
+    fatal = []
+    for line in log.splitlines():
+        # ngspice echoes the title after "Circuit:", and a title may name an error amplifier
+        if line.startswith("Circuit:") or "no error" in line.lower():
+            continue
+        if line.startswith("Warning: singular matrix"):
+            continue
+        if re.search(r"\berror\b|timestep too small|singular matrix|aborted|transient op started", line, re.I):
+            fatal.append(line)
+    return fatal
 
 
 def values(log, names):

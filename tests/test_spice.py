@@ -113,6 +113,20 @@ def test_run_fails_on_an_ngspice_error(tmp_path, deck, detail):
     assert (tmp_path / "broken.log").is_file()
 
 
+@pytest.mark.parametrize("log, fatal", [
+    ("Note: Starting source stepping\nWarning: singular matrix:  check node n.x1#GP\n"
+     "Note: Source stepping completed\n", []),
+    ("Warning: source stepping failed\nNote: Transient op started\nNote: Transient op finished successfully\n",
+     ["Note: Transient op started"]),
+    ("Circuit: * error amplifier loop\nx = 1\n", []),
+    ("Error: measure  late  when(WHEN) : out of interval\n", ["Error: measure  late  when(WHEN) : out of interval"]),
+    ("doAnalyses: TRAN:  Timestep too small; time = 1e-3\n", ["doAnalyses: TRAN:  Timestep too small; time = 1e-3"]),
+    ("singular matrix in the transient\n", ["singular matrix in the transient"]),
+])
+def test_fatal_lines(log, fatal):
+    assert spice.fatal_lines(log) == fatal
+
+
 # rerun after a stalled transient
 
 def stalls(messages):
