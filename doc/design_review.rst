@@ -193,15 +193,19 @@ eased.
    * - S6
      - No circuit fault was caught.
      - minor
-     - Planted faults on the drawn blocks, listed in ``signoff/*.toml``; ``no_start_current``
-       stays as a listed miss.
-     - ``[[fault]]`` entries in ``signoff/algtick.toml`` and ``signoff/core_mirror.toml``.
+     - Two circuit faults are planted, each a patch to the schematic or the layout script of a
+       drawn block: the regulator's filter capacitor at half size (``filter_capacitor_half``)
+       and the mirror row drawn with seven PO units (``mirror_seven_units``).
+       ``no_start_current`` stays as a listed miss.
+     - ``filter_capacitor_half`` must fail ``regulator_ringing`` (``reg_step``) and
+       ``mirror_seven_units`` must fail ``core_mirror_ratio``; both are ``[[fault]]`` entries
+       that CI runs.
    * - S7
      - MA's drain fell to 1.5 UT while regulating, and the 1 nA start-up sink was 10% of the
        regulated branch current.
      - major
      - MA and the MB units are stacks of two 0.5 um by 0.13 um gates, whose threshold keeps
-       MA's drain at 4.6 UT or more at fast_hot. The start-up sink is 0.5 nA, twenty units
+       MA's drain at 4.6 UT at fast_hot (``amplitude`` on the extracted blocks). The start-up sink is 0.5 nA, twenty units
        in series.
      - ``amplitude`` prints ``ia_min_mv`` and ``ma_drain_min_ut`` under the row
        ``regulator_headroom`` (at least 4 UT) at every corner.
