@@ -97,7 +97,9 @@ Start-up current not needed at any corner
    as a miss. The sink stays in the design, because the leakage that starts the loop is not
    a designed quantity.
    Run: ``powerup`` at tt and slow_cold on a patched copy, and ``signoff run --only faults``
-   at all three corners.
+   at all three corners. The reworked core, with stacked short gates in the regulator and a
+   0.5 nA sink, also started from leakage at the three corners on a patched copy (``powerup``,
+   381, 496 and 629 nA against 387, 502 and 635 nA with the sink).
 
 Runt pulses from a clock-switched hysteresis
    The first squarer moved an extra diode load from one side to the other with clk_sq and
