@@ -11,8 +11,10 @@ WINDOW = 10
 SETTLE_LIMIT = 1e-3
 SETTLE_OHM = 1000.0
 SLOW_NODES = ("xi", "xo", "xdut.ia", "xdut.xreg.ga")
-# xo's DC follows xi's through M1's full gain, so it is preset but not waited for
+# xo's DC follows xi's through M1's full gain, so it is preset but neither waited for nor
+# extrapolated: a jump of its own fights the servo and set xo swinging from run to run
 SETTLED_NODES = ("xi", "xdut.ia")
+EXTRAPOLATED_NODES = ("xi", "xdut.ia", "xdut.xreg.ga")
 
 
 def testbench(settings, arm_lines, logic_lines=None, clock_load=False):
@@ -88,7 +90,8 @@ def evaluate(settings, current, presets, nodes, tag, periods=20, runs=18):
         if max(abs(value) for value in drift.values()) < SETTLE_LIMIT and abs(change) < SETTLE_OHM:
             break
         if attempt >= 2:
-            for node, values in history.items():
+            for node in EXTRAPOLATED_NODES:
+                values = history[node]
                 try:
                     target = measure.settled_value(values[-3:])
                 except ValueError:

@@ -298,3 +298,12 @@ Start-up bench on a transient operating point
    also fails when ia or xi moves by more than 1 mV in the transient, which the failed point
    does by 0.47 V.
    Run: ``signoff sim signoff/regulator.toml regulator_start --corner tt,slow_cold,fast_hot``.
+
+Driven search swinging at slow transistors, 1.3 V, 0 C with slow passives
+   At this crossing the driven search never settled: from run to run xo's DC swung by 90 mV
+   with a period of four runs, and the negative resistance by up to 20 kohm. One driven run
+   of 280 periods from the same state settled to a fixed xo, so the swing came from the
+   search. It extrapolated xo's DC on its own, and each jump fought the servo, which moves
+   xo through xi. Only xi, ia and MA's gate are extrapolated now.
+   Run: ``amplitude`` at ss_1v3_cold_wcs of ``crossings/crossings.toml`` (``make crossings``),
+   and a 280-period driven run of its last step.

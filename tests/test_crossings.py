@@ -39,18 +39,26 @@ def test_verdict_on_both_sides_of_each_bound(value, bound, expected):
     assert crossings.verdict(value, bound) == expected
 
 
-def test_limits_read_every_spec_row(tmp_path):
+def test_limits_read_every_single_run_row(tmp_path):
     first = tmp_path / "a.toml"
     first.write_text('[[spec]]\nname = "rneg"\nfigure = "rneg.rneg_kohm"\nmin = 350\n')
     second = tmp_path / "b.toml"
-    second.write_text('[[spec]]\nname = "duty"\nfigure = "steady.duty_pct"\nmin = 40\nmax = 60\n')
-    assert crossings.limits(first, second) == {"rneg": {"min": 350.0}, "duty": {"min": 40.0, "max": 60.0}}
+    second.write_text('[[spec]]\nname = "duty"\nfigure = "steady.duty_pct"\nmin = 40\nmax = 60\n'
+                      '[[spec]]\nname = "duty_mismatch"\nfigure = "steady.duty_pct"\nmin = 40\nsamples = 10\n')
+    assert crossings.limits(first, second) == {
+        "rneg": {"min": 350.0, "figure": "rneg.rneg_kohm"},
+        "duty": {"min": 40.0, "max": 60.0, "figure": "steady.duty_pct"}}
 
 
-def test_values_file_missing_or_empty_fails(tmp_path):
-    with pytest.raises(ValueError, match="no values"):
-        crossings.read_values(tmp_path / "values.csv")
-    empty = tmp_path / "empty.csv"
-    empty.write_text("")
-    with pytest.raises(ValueError, match="no rows"):
-        crossings.read_values(empty)
+def test_write_takes_each_row_from_its_bench(tmp_path):
+    runs = crossings.parse(OUTPUT, ["rneg", "steady"], ["tt_wcs", "tt_bcs"])
+    bounds = {"rneg": {"min": 350.0, "figure": "rneg.rneg_kohm"},
+              "duty": {"min": 40.0, "max": 60.0, "figure": "steady.duty_pct"},
+              "ringing": {"max": 50.0, "figure": "reg_step.reg_ring_pct"}}
+    target = tmp_path / "crossings.rst"
+    crossings.write(runs, bounds, ["rneg", "steady"], ["tt_wcs", "tt_bcs"], "abc1234", target)
+    text = target.read_text()
+    assert "   * - rneg\n     - at least 350\n     - 380.5 (met)\n     - 701 (met)\n" in text
+    assert "   * - duty\n     - 40 to 60\n     - no figure\n     - 50.2 (met)\n" in text
+    assert "ringing" not in text
+    assert "steady at tt_wcs: the command of bench steady exited with 1" in text
