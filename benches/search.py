@@ -19,7 +19,8 @@ EXTRAPOLATED_NODES = ("xi", "xdut.ia", "xdut.xreg.ga")
 
 def testbench(settings, arm_lines, logic_lines=None, clock_load=False):
     """Supply, reference, core, pins and C0 around the arm given; the kit flip-flop that
-    loads clk is left out where ready stays low and clk never moves."""
+    loads clk is left out where ready stays low and clk never moves, and is reset with
+    clk_ready where it is in."""
     lines = [
         "vdd vdd 0 {vdd}",
         "vxo vss_xo 0 0",
@@ -29,7 +30,7 @@ def testbench(settings, arm_lines, logic_lines=None, clock_load=False):
         "xpins xi xo 0 crystal_pins",
     ]
     if clock_load:
-        lines.append("xload clk_q clk 0 vdd vdd 0 sg13g2_dfrbpq_1")
+        lines.append("xload clk_q clk 0 rst_n vdd 0 sg13g2_dfrbpq_1")
     lines += logic_lines if logic_lines else ["vready ready 0 0"]
     lines += arm_lines
     return "\n".join(lines) + "\n"
