@@ -7,11 +7,12 @@ vdd vdd 0 {vdd}
 vxo vss_xo 0 0
 xref vdd iref reference_source
 xdut vdd 0 vss_xo xi xo iref ready clk clk_sq algtick_core
-xload clk_q clk 0 vdd vdd 0 sg13g2_dfrbpq_1
+xload clk_q clk 0 rst_n vdd 0 sg13g2_dfrbpq_1
 xshunt xi xo crystal_shunt
 xpins xi xo 0 crystal_pins
 
-* reset pulse from 2 to 10 us through a kit inverter; COUNT = 8192 never releases in 200 cycles
+* reset pulse from 2 to 10 us through a kit inverter to clk_ready and the clock load
+* COUNT = 8192 never releases in 200 cycles
 vrstb rst_b 0 pwl(0 0 2u 0 2.005u {vdd} 10u {vdd} 10.005u 0)
 xrstinv rst_n rst_b vdd 0 sg13g2_inv_1
 xlogic clk_sq rst_n ready vdd 0 clk_ready_count8192
@@ -21,6 +22,9 @@ xlogic clk_sq rst_n ready vdd 0 clk_ready_count8192
 xarm xi xo crystal_arm_preset vcm0=3.0
 
 .options method=trap
+* ngspice can't switch off the configuration's 100 Gohm rshunt, so it is raised out of reach.
+* On the arm's inner nodes it acts as 26 Mohm in series with the arm and stops the growth.
+.options rshunt=1e30
 .control
 tran 0.1u 6.1035m 0 0.1u
 set wr_singlescale

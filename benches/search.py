@@ -11,13 +11,17 @@ WINDOW = 10
 SETTLE_LIMIT = 1e-3
 SETTLE_OHM = 1000.0
 SLOW_NODES = ("xi", "xo", "xdut.ia", "xdut.xreg.ga")
-# xo's DC follows xi's through M1's full gain, so it is preset but not waited for
+# xo's DC follows xi's through M1's full gain, so it is preset but neither waited for nor
+# extrapolated. It walks by tens of millivolts a run, and three means on a near-straight line
+# extrapolate to far below ground, where the driven run collapses.
 SETTLED_NODES = ("xi", "xdut.ia")
+EXTRAPOLATED_NODES = ("xi", "xdut.ia", "xdut.xreg.ga")
 
 
 def testbench(settings, arm_lines, logic_lines=None, clock_load=False):
     """Supply, reference, core, pins and C0 around the arm given; the kit flip-flop that
-    loads clk is left out where ready stays low and clk never moves."""
+    loads clk is left out where ready stays low and clk never moves, and is reset with
+    clk_ready where it is in."""
     lines = [
         "vdd vdd 0 {vdd}",
         "vxo vss_xo 0 0",
@@ -27,7 +31,7 @@ def testbench(settings, arm_lines, logic_lines=None, clock_load=False):
         "xpins xi xo 0 crystal_pins",
     ]
     if clock_load:
-        lines.append("xload clk_q clk 0 vdd vdd 0 sg13g2_dfrbpq_1")
+        lines.append("xload clk_q clk 0 rst_n vdd 0 sg13g2_dfrbpq_1")
     lines += logic_lines if logic_lines else ["vready ready 0 0"]
     lines += arm_lines
     return "\n".join(lines) + "\n"
@@ -64,10 +68,10 @@ def evaluate(settings, current, presets, nodes, tag, periods=20, runs=12):
     """Large-signal negative resistance at one drive current, run on until the slow nodes settle.
 
     Each run starts from the last one's final state, which sits at a whole number of drive
-    periods, so the runs join into one record. The DC of the slow nodes approaches its end
-    value geometrically, so after three runs that show it the presets jump to the value that
-    the three extrapolate to. The nodes count as settled when their means over the last ten
-    periods of two runs differ by less than SETTLE_LIMIT.
+    periods, so the runs join into one record. The DC of xi, ia and the regulator's gate
+    approaches its end value geometrically, so after three runs that show it their presets
+    jump to the value that the three extrapolate to. The nodes count as settled when their
+    means over the last ten periods of two runs differ by less than SETTLE_LIMIT.
     """
     history = {node: [] for node in SLOW_NODES}
     resistance = []
@@ -87,7 +91,8 @@ def evaluate(settings, current, presets, nodes, tag, periods=20, runs=12):
         if max(abs(value) for value in drift.values()) < SETTLE_LIMIT and abs(change) < SETTLE_OHM:
             break
         if attempt >= 2:
-            for node, values in history.items():
+            for node in EXTRAPOLATED_NODES:
+                values = history[node]
                 try:
                     target = measure.settled_value(values[-3:])
                 except ValueError:

@@ -3,7 +3,6 @@ import os
 import re
 import resource
 import subprocess
-import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -46,26 +45,15 @@ def preamble(settings, title):
     ])
 
 
-RETRY_OPTIONS = ".options method=gear reltol=2e-4 abstol=1e-13 gmin=1e-15 itl4=200 chgtol=1e-16"
+# The configuration's rshunt puts 100 Gohm from every node to ground. On the inner nodes of
+# a crystal arm, which swing by hundreds of volts, it bleeds the motional capacitor like
+# (1 / (w Cm))^2 / rshunt, 26 Mohm, in series with the arm. ngspice can't switch the shunt
+# off again, so a deck that holds an arm raises it out of reach with this line.
+ARM_SHUNT = ".options rshunt=1e30\n"
 
 
-def run(settings, name, deck, retry=True):
-    """Run one deck in the bench's folder and return its output; any ngspice error raises.
-
-    A transient that stops on a too small time step is run once more with looser
-    options, because the kit's MOS models stall now and then at the squarer's edges.
-    """
-    try:
-        return _run_once(settings, name, deck)
-    except RuntimeError as error:
-        if not retry or "timestep too small" not in str(error).lower() or ".options" not in deck:
-            raise
-        print(f"{name}: {error}; rerun with {RETRY_OPTIONS}", file=sys.stderr)
-        lines = [RETRY_OPTIONS if line.startswith(".options") else line for line in deck.splitlines()]
-        return _run_once(settings, f"{name}_retry", "\n".join(lines) + "\n")
-
-
-def _run_once(settings, name, deck):
+def run(settings, name, deck):
+    """Run one deck in the bench's folder and return its output; any ngspice error raises."""
     folder = settings["dir"]
     path = folder / f"{name}.sp"
     path.write_text(deck)

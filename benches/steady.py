@@ -41,6 +41,7 @@ def whole_circuit(settings, current, final, count, periods):
                              logic_lines(count), clock_load=True)
     deck += "".join(f".ic v({node})={value:.6f}\n" for node, value in final.items())
     deck += ".options method=trap reltol=1e-4 abstol=1e-13 gmin=1e-15 itl4=100 chgtol=1e-16\n"
+    deck += spice.ARM_SHUNT
     step = spice.PERIOD / 400
     saved = ["v(xi)", "v(xo)", "v(clk)", "v(clk_sq)", "v(ready)", "v(xdut.ia)", "v(xdut.xamp.bias)", "i(vdd)"]
     deck += (f".control\ntran {step:.4e} {periods * spice.PERIOD:.6e} 0 {step:.4e}\n"

@@ -38,9 +38,10 @@ Regulator ringing with the gate held
 Time step too small at the reference node
    Driven transients stopped with a time step too small, reported at node iref, at the
    squarer's switching instants. The same deck with the squarer replaced by a tie runs
-   through. ``benches/spice.py`` reruns such a deck once with looser options, and says so on
-   its error output. The squarer has since been rebuilt with static hysteresis, and the CI
-   run on a clean clone of 6e5ff28 needed no such rerun.
+   through. ``benches/spice.py`` then reran such a deck once with looser options. The
+   squarer has since been rebuilt with static hysteresis, and the CI run on a clean clone of
+   6e5ff28 needed no such rerun. The rerun was removed when no ``steady`` run at the
+   crossing corners needed it either (see the clock gate entry below).
    Run: ``amplitude`` at slow_cold, step ``drive0_4``.
 
 Regulator branch in triode at fast_hot
@@ -165,3 +166,72 @@ Secant search of the mirror ratio bench
    plot, stops when vx is within 1 uV of the set point, and updates its slope only after vcas
    moved by more than 1 uV.
    Run: ``signoff sim signoff/core_mirror.toml core_mirror_ratio --corner tt --schematic``.
+
+Whole-circuit bench stopped at the clock gate
+   ``steady`` on the first circuit stopped with a time step too small at ss_1v3_cold_bcs, on
+   the first rising edge of clk after ready, and its rerun with looser options stopped 10 ns
+   later. The whole-circuit deck of that run (commit eaced0d) was run to 220 us, past the
+   release of ready and two clk edges, with one change at a time.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Change
+        - Result
+      * - none
+        - stops at 168.547 us, on the first rising edge of clk
+      * - clock load reset with clk_ready
+        - runs through
+      * - clock load preset to Q = 0 by ``.ic``, not reset
+        - stops at 152.769 us, as ready rises
+      * - output keeper of the squarer (MP23, MN24) removed
+        - runs through
+      * - keeper removed, clock load preset to Q = 0
+        - runs through
+      * - motional arm replaced by the search's drive current
+        - runs through
+
+   The solver broke down in the preset arm, whose capacitor holds 819 V at that corner. The
+   stops named the arm's branch current, xi and xo, and in the last femtosecond steps the
+   supply current swung by hundreds of milliamperes. Without the keeper the deck passed both
+   events from either start state of the load. The keeper fought the 0.15 um by 1 um stage
+   that drives u, so clk_sq took 3.0 to 3.2 ns from 10% to 90%, against 0.85 to 0.95 ns
+   without it. The state in which the clock load started only moved the stop from one event
+   to another. The operating point had left the load with Q = 1 and D = 0, a state that a load
+   reset with the rest of the logic never has.
+
+   The rework of the core removed the keeper. The clock load in ``steady`` and ``growth`` is
+   now reset by the same pulse and kit inverter as clk_ready. No ``steady`` run at the six
+   crossing corners or the three corners of the configuration needs a rerun, so the rerun was
+   removed from ``benches/spice.py``.
+   Run: ``steady`` at ss_1v3_cold_bcs on commit eaced0d, and its whole-circuit deck with each
+   change above.
+
+Crystal arm bled by the shunt option
+   After the rework of the core, ``steady`` at tt and fast_hot stopped with no clock edge
+   after ready. The gate swing fell by about 5% in each period from the start, xo ran up to
+   1.1 V and the squarer stopped toggling after five periods. The rework had added rshunt=1e11 to
+   the configuration's options, and ngspice puts that resistance from every node to ground.
+   The arm's inner nodes swing by hundreds of volts (605 V at tt), so the shunt drains the
+   motional capacitor like (1 / (w Cm))^2 / rshunt, about 26 Mohm in series with the arm.
+   ``growth`` at tt gave -25.7 Mohm of negative resistance with it.
+
+   The shunt stays in the configuration, because benches without an arm need it. Without it
+   the operating point of ``servo_loop`` at slow_cold does not converge, and the rest state of
+   the driven search at ss_1v3_cold_wcs lands at zero core current. ngspice can't switch the
+   shunt off once it is set, so ``steady`` and ``growth`` raise it to 1e30 ohm in their own
+   options (``ARM_SHUNT`` in ``benches/spice.py``). ``growth`` at tt then gives 507 kohm, the
+   same as ``rneg``.
+   Run: ``steady`` at tt and fast_hot, ``growth`` at tt, and the arm alone between the pin
+   capacitors (kept as a test in ``tests/test_spice.py``).
+
+Drain preset extrapolated below ground
+   At ss_1v3_cold_bcs and ss_1v3_cold_wcs the driven search of ``steady`` collapsed close to
+   its root and ran out of runs. The mean of xo fell by about 25 mV in each run (0.576, 0.550
+   and 0.525 V at 303 nA), and the extrapolation of the three means sent its preset far below
+   ground, where M1 left saturation and the regulator cut off. The DC of xo follows xi through
+   the gain of the stacked M1 and is no slow node of its own. It is now carried over from the
+   last run and never extrapolated. At the same point the fourth run now gives 0.514 V and
+   settles, and the search ends at 302 nA.
+   Run: ``steady`` at ss_1v3_cold_bcs, steps ``drive4_0`` to ``drive4_3``, and at
+   ss_1v3_cold_wcs, step ``drive2``.

@@ -20,9 +20,10 @@ class Driven:
     """Stand-in for search.driven: every slow node relaxes from its preset toward TARGET by
     `ratio` over a run, and xi - xo is the drive current through -rneg + j REACTANCE."""
 
-    def __init__(self, ratio, rneg=lambda run: 70e3):
+    def __init__(self, ratio, rneg=lambda run: 70e3, drain=None):
         self.ratio = ratio
         self.rneg = rneg
+        self.drain = drain
         self.presets = []
 
     def __call__(self, settings, current, presets, nodes, periods, tag):
@@ -33,6 +34,9 @@ class Driven:
         final = {}
         for node in search.SLOW_NODES:
             level = TARGET[node] + (presets[node] - TARGET[node]) * decay
+            if node == "xo" and self.drain:
+                ratio, end = self.drain
+                level = end + (presets[node] - end) * np.exp(math.log(ratio) * time / time[-1])
             waves[f"v({node})"] = level
             final[node] = float(level[-1])
         impedance = complex(-self.rneg(len(self.presets) - 1), REACTANCE)
@@ -71,6 +75,19 @@ def test_geometric_drift_is_extrapolated(monkeypatch, offset):
     assert driven.presets[3]["xi"] - TARGET["xi"] == pytest.approx(offset / 4 * (0.5 - mean), rel=1e-3)
     assert max(abs(value) for value in result["drift"].values()) < search.SETTLE_LIMIT
     assert result["rneg"] == pytest.approx(70e3, abs=500)
+
+
+def test_walking_drain_is_carried_over(monkeypatch):
+    # xo heads for -1 V so slowly that its run means lie almost on a line. Its preset must
+    # stay the last run's final value, while xi is still extrapolated.
+    driven = Driven(ratio=0.5, drain=(0.95, -1.0))
+    evaluate(monkeypatch, driven, offset=0.05)
+    assert len(driven.presets) == 4
+    start = TARGET["xo"] + 0.05
+    for run, preset in enumerate(driven.presets):
+        assert preset["xo"] == pytest.approx(-1.0 + (start + 1.0) * 0.95 ** run, abs=1e-9)
+    mean = 2 * (math.sqrt(0.5) - 0.5) / math.log(2)
+    assert driven.presets[3]["xi"] - TARGET["xi"] == pytest.approx(0.05 / 4 * (0.5 - mean), rel=1e-3)
 
 
 def test_drift_without_a_geometric_approach_fails(monkeypatch):

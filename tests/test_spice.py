@@ -1,3 +1,4 @@
+import subprocess
 import sys
 from pathlib import Path
 
@@ -113,47 +114,50 @@ def test_run_fails_on_an_ngspice_error(tmp_path, deck, detail):
     assert (tmp_path / "broken.log").is_file()
 
 
-# rerun after a stalled transient
+# crystal arm against the configuration's shunt
 
-def stalls(messages):
-    calls = []
-
-    def run_once(settings, name, deck):
-        calls.append((name, deck))
-        message = messages[len(calls) - 1]
-        if message:
-            raise RuntimeError(message)
-        return "log"
-    return calls, run_once
-
-
-def test_stalled_transient_is_rerun_with_looser_options(monkeypatch):
-    calls, run_once = stalls(["ngspice failed on x.sp: Timestep too small; trouble with node", None])
-    monkeypatch.setattr(spice, "_run_once", run_once)
-    assert spice.run({}, "drive0_0", "* t\n.options method=gear reltol=1e-4\n.end\n") == "log"
-    assert [name for name, _ in calls] == ["drive0_0", "drive0_0_retry"]
-    assert calls[1][1] == f"* t\n{spice.RETRY_OPTIONS}\n.end\n"
-
-
-@pytest.mark.parametrize("message, deck, retry", [
-    ("ngspice failed on x.sp: singular matrix", "* t\n.options reltol=1e-4\n", True),
-    ("ngspice failed on x.sp: timestep too small", "* t\n", True),
-    ("ngspice failed on x.sp: timestep too small", "* t\n.options reltol=1e-4\n", False),
-])
-def test_other_failures_are_not_rerun(monkeypatch, message, deck, retry):
-    calls, run_once = stalls([message, None])
-    monkeypatch.setattr(spice, "_run_once", run_once)
-    with pytest.raises(RuntimeError, match=message):
-        spice.run({}, "drive", deck, retry=retry)
-    assert len(calls) == 1
+ARM = """* preset arm held by the pins' capacitors
+.include {root}/benches/crystal.spice
+.option rshunt=1e11
+xarm xi xo crystal_arm_preset vcm0=600
+c1 xi 0 10p
+c2 xo 0 19p
+r1 xi 0 1g
+r2 xo 0 1g
+.options method=trap
+{shunt}.control
+tran 76.3n 91.55u 0 76.3n
+let motional = v(xarm.xb) - v(xarm.xc)
+meas tran first max motional from=0 to=30.5u
+meas tran last max motional from=61u to=91.55u
+let kept = last / first
+print kept
+.endc
+.end
+"""
 
 
-def test_second_stall_fails(monkeypatch):
-    calls, run_once = stalls(["timestep too small", "timestep too small"])
-    monkeypatch.setattr(spice, "_run_once", run_once)
-    with pytest.raises(RuntimeError, match="timestep too small"):
-        spice.run({}, "drive", "* t\n.options reltol=1e-4\n")
-    assert len(calls) == 2
+@pytest.mark.parametrize("shunt, low, high", [(spice.ARM_SHUNT, 0.998, 1.001), ("", 0.87, 0.93)])
+def test_arm_keeps_its_charge_only_with_the_shunt_raised(tmp_path, shunt, low, high):
+    # 100 Gohm on the arm's inner node loses about 5% of the swing a period, 10% over the record
+    log = spice.run({"dir": tmp_path}, "arm", ARM.format(root=ROOT, shunt=shunt))
+    assert low < spice.values(log, ["kept"])["kept"] < high
+
+
+# stalled transient
+
+@pytest.mark.parametrize("returncode", [0, 1])
+def test_stalled_transient_fails(monkeypatch, tmp_path, returncode):
+    # the stop is found in the log, whatever the exit code
+    log = ('doAnalyses: TRAN:  Timestep too small; time = 0.000168547, timestep = 2.35e-19: '
+           'trouble with node "xo"\ntran simulation(s) aborted\n')
+
+    def stalled(command, **options):
+        return subprocess.CompletedProcess(command, returncode, log, "")
+    monkeypatch.setattr(spice.subprocess, "run", stalled)
+    with pytest.raises(RuntimeError, match="Timestep too small; time = 0.000168547"):
+        spice.run({"dir": tmp_path}, "steady", "* stalled\n.end\n")
+    assert (tmp_path / "steady.log").read_text() == log
 
 
 # settings from signoff
