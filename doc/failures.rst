@@ -38,9 +38,10 @@ Regulator ringing with the gate held
 Time step too small at the reference node
    Driven transients stopped with a time step too small, reported at node iref, at the
    squarer's switching instants. The same deck with the squarer replaced by a tie runs
-   through. ``benches/spice.py`` reruns such a deck once with looser options, and says so on
-   its error output. The squarer has since been rebuilt with static hysteresis, and the CI
-   run on a clean clone of 6e5ff28 needed no such rerun.
+   through. ``benches/spice.py`` then reran such a deck once with looser options. The
+   squarer has since been rebuilt with static hysteresis, and the CI run on a clean clone of
+   6e5ff28 needed no such rerun. The rerun was removed when no ``steady`` run at the
+   crossing corners needed it either (see the clock gate entry below).
    Run: ``amplitude`` at slow_cold, step ``drive0_4``.
 
 Regulator branch in triode at fast_hot
@@ -300,10 +301,51 @@ Start-up bench on a transient operating point
    Run: ``signoff sim signoff/regulator.toml regulator_start --corner tt,slow_cold,fast_hot``.
 
 Driven search swinging at slow transistors, 1.3 V, 0 C with slow passives
-   At this crossing the driven search never settled: from run to run xo's DC swung by 90 mV
+   At this crossing, and at ss_1v3_cold_bcs in the search of ``steady``, the driven search
+   never settled: from run to run xo's DC swung by 90 mV
    with a period of four runs, and the negative resistance by up to 20 kohm. One driven run
    of 280 periods from the same state settled to a fixed xo, so the swing came from the
    search. It extrapolated xo's DC on its own, and each jump fought the servo, which moves
    xo through xi. Only xi, ia and MA's gate are extrapolated now.
    Run: ``amplitude`` at ss_1v3_cold_wcs of ``crossings/crossings.toml`` (``make crossings``),
    and a 280-period driven run of its last step.
+
+Whole-circuit bench stopped at the clock gate
+   ``steady`` on the first circuit stopped with a time step too small at ss_1v3_cold_bcs, on
+   the first rising edge of clk after ready, and its rerun with looser options stopped 10 ns
+   later. The whole-circuit deck of that run (commit eaced0d) was run to 220 us, past the
+   release of ready and two clk edges, with one change at a time.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Change
+        - Result
+      * - none
+        - stops at 168.547 us, on the first rising edge of clk
+      * - clock load reset with clk_ready
+        - runs through
+      * - clock load preset to Q = 0 by ``.ic``, not reset
+        - stops at 152.769 us, as ready rises
+      * - output keeper of the squarer (MP23, MN24) removed
+        - runs through
+      * - keeper removed, clock load preset to Q = 0
+        - runs through
+      * - motional arm replaced by the search's drive current
+        - runs through
+
+   The solver broke down in the preset arm, whose capacitor holds 819 V at that corner. The
+   stops named the arm's branch current, xi and xo, and in the last femtosecond steps the
+   supply current swung by hundreds of milliamperes. Without the keeper the deck passed both
+   events from either start state of the load. The keeper fought the 0.15 um by 1 um stage
+   that drives u, so clk_sq took 3.0 to 3.2 ns from 10% to 90%, against 0.85 to 0.95 ns
+   without it. The state in which the clock load started only moved the stop from one event
+   to another. The operating point had left the load with Q = 1 and D = 0, a state that a load
+   reset with the rest of the logic never has.
+
+   The rework of the core removed the keeper. The clock load in ``steady`` and ``growth`` is
+   now reset by the same pulse and kit inverter as clk_ready. No ``steady`` run at the six
+   crossing corners or the three corners of the configuration needed a rerun, so the rerun was
+   removed from ``benches/spice.py``.
+   Run: ``steady`` at ss_1v3_cold_bcs on commit eaced0d, and its whole-circuit deck with each
+   change above.
