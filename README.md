@@ -134,7 +134,10 @@ and the tests with
 `make all` builds the Python environment, the schematics and their netlists, the logic's
 co-simulation objects, and the GDS of the drawn blocks (`make layout`). `make signoff` runs
 `signoff run` on every configuration in `signoff/`. Items not met yet are listed, with their
-reasons, in `signoff/pending`.
+reasons, in `signoff/pending`. Two longer jobs run outside CI: `make crossings` runs the
+shortest bench of each block and the whole circuit at the corner crossings of
+`crossings/crossings.toml` and writes `doc/crossings.rst`, and `make layout-png` draws the
+pictures in `doc/layout/`.
 
 ## Tools
 
@@ -147,7 +150,7 @@ reasons, in `signoff/pending`.
 | Magic and netgen | extraction and LVS of the drawn blocks in signoff |
 | Icarus Verilog | clk_ready in the benches through d_cosim, and its own testbenches in tb/ |
 | OpenROAD-flow-scripts in `$FLOW_HOME` (Yosys with read_slang, OpenROAD) | clk_ready through the kit's stock flow (`make flow`) |
-| Python 3.11 with numpy, scipy, matplotlib and pytest | benches, measurements, tests; installed from requirements.txt |
+| Python 3.11 with numpy, scipy, matplotlib, pytest and klayout | benches, measurements, the own layout-rule checks and pictures, tests; installed from requirements.txt |
 | IHP SG13G2 kit 0.3.0 in `$PDK_ROOT` | devices, standard cells, xschem symbols |
 
 ## Files
@@ -157,10 +160,12 @@ reasons, in `signoff/pending`.
 | xschem/ | leaf device lists (`.dev`), the schematics typed out from them by `gen_sch.py` |
 | netlist/ | `algtick_core.spice`, the hand-written level above the leaves |
 | layout/ | KLayout scripts of the drawn blocks, their drawing primitives and make fragment |
+| crossings/ | the configuration of the corner crossings, run by `make crossings` |
+| tools/ | gm/ID tables, the own layout-rule checks, the layout pictures, the crossings report and the CPU record |
 | rtl/ | clk_ready |
 | tb/ | clk_ready's self-checking testbench and its reset test |
 | flow/ | clk_ready's flow configuration, constraints and timing script |
 | benches/ | ngspice decks, the crystal model, command benches and the measurement code |
 | signoff/ | configuration, the locked limits copy and the pending list |
 | tests/ | tests of the measurement code, test inputs in tests/cases, planted faults in tests/faults |
-| doc/ | design review, design failures, CPU record, layout |
+| doc/ | design review, design failures, corner crossings, CPU record, layout and its pictures |
