@@ -213,5 +213,10 @@ eased.
      - ``steady`` stopped with "timestep too small" at the first clk edge after ready at slow
        transistors, 1.3 V, 0 C with fast passives.
      - major
-     - See ``doc/failures.rst``.
-     - ``steady`` at the crossings, ``make crossings``, recorded in ``doc/crossings.rst``.
+     - The squarer's output keeper slowed clk_sq's edges to 3 ns and, with the preset arm,
+       stopped the solver; it is gone. The clock load flip-flop, which the operating point
+       had left with Q = 1 and D = 0, is now reset with clk_ready (``doc/failures.rst``,
+       "Whole-circuit bench stopped at the clock gate"). The rerun with looser options is
+       gone from ``benches/spice.py``.
+     - ``steady`` at the six crossings of ``make crossings``, every one with 16 clock
+       cycles, recorded in ``doc/crossings.rst``.
