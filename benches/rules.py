@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """LU.b and wide-metal spacing violations of the drawn blocks, from build/gds/NAME.gds."""
 import re
+import resource
 import sys
 from pathlib import Path
 
@@ -42,6 +43,8 @@ def main(argv):
         print(f"wide_spacing_violations_{name} = {wide}")
     print(f"lub_violations = {sum(lub for lub, _ in counts.values())}")
     print(f"wide_spacing_violations = {sum(wide for _, wide in counts.values())}")
+    usage = resource.getrusage(resource.RUSAGE_SELF)
+    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.3g}")
     return 0
 
 

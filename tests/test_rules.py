@@ -337,7 +337,7 @@ def bench(folder, *names):
 
 
 def figures(stdout):
-    lines = stdout.splitlines()
+    lines = [line for line in stdout.splitlines() if not line.startswith("cpu_s = ")]
     parsed = dict(re.fullmatch(r"(\w+) = (\d+)", line).groups() for line in lines)
     assert len(parsed) == len(lines)
     return {name: int(value) for name, value in parsed.items()}
