@@ -31,7 +31,7 @@ def run(tmp_path, cells=None, **params):
     title, body = DECK.read_text().split("\n", 1)
     header = [title, f".lib {kit}/models/cornerMOSlv.lib mos_tt", ".param vdd=1.2", ".include cells.spice"]
     deck = "\n".join(header) + "\n" + body
-    return spice.run({"dir": tmp_path}, "regulator_start", deck, retry=False)
+    return spice.run({"dir": tmp_path}, "regulator_start", deck)
 
 
 @pytest.mark.parametrize("branch, expected", [("40n", 40.0), ("80n", 80.0)])
