@@ -178,7 +178,8 @@ Drain clipped by a gate bias at M1's own threshold
    at 80 nA where a 4 um by 0.13 um one needs 0.27 V. M1 is now six 0.3 um by 0.13 um gates in
    series, which need 0.49 V for the 500 nA peak at fast_hot, and C2 is twice C1 at the same
    7 pF load, so the drain swings about half as far as the gate.
-   Run: ``amplitude`` at the three corners before and after.
+   Run: ``amplitude`` at the three corners before and after, and DC sweeps of single devices
+   and stacks at the three corners (scratch decks, not kept in the project).
 
 Regulator without hold at fast_hot
    With MA and the MB units of 1 um by 8 um, the lv NMOS carries 1.5 nA at almost 0 V of gate

@@ -25,13 +25,14 @@ cycles.
 ```
 
 M1 is six 0.3 um by 0.13 um gates in series. On this kit the halo implant gives short gates
-the highest threshold, so the stack needs about 0.49 V for its 500 nA peak at fast_hot,
-and the crystal's pins sit high enough for xi and xo to swing without reaching ground. C2 is
+the highest threshold, so the stack needs about 0.49 V for its 500 nA peak at fast_hot
+(a DC sweep of the stack alone, a scratch deck not kept in the project), and the crystal's
+pins sit high enough for xi and xo to swing without reaching ground. C2 is
 twice C1 at the same 7 pF load, so the drain swings about half as far as the gate. The
 regulator's units, MA and the eight MB, are pairs of 0.5 um by 0.13 um gates in series for
 the same reason: at fast_hot a long lv device conducts nanoamperes with no gate voltage, and
 the regulator would lose its hold. RB is rppd, whose 10% spread keeps the start-up current
-within 387 to 635 nA from slow_cold to fast_hot.
+within 387 to 635 nA from slow_cold to fast_hot (``rneg`` on the schematic).
 
 The specification asks for M1's gate to be biased from its drain through a weak-inversion
 MOS pseudo-resistor. algtick departs from that. Its gate bias is a saturating weak-inversion
