@@ -154,7 +154,8 @@ eased.
        at 0 V for a third of it at fast_hot, where clipping set the amplitude.
      - major
      - M1 is six 0.3 um by 0.13 um gates in series, whose halo threshold lifts the gate's
-       DC level by about 0.2 V, and C2 is twice C1 at the same 7 pF load
+       DC level by about 0.2 V (``amplitude`` at tt, 0.20 V before and 0.42 V after), and C2
+       is twice C1 at the same 7 pF load
        (``doc/failures.rst``, "Drain clipped").
      - ``amplitude`` prints ``xo_min_mv`` under the row ``drain_minimum`` (at least 100 mV)
        at every corner.
