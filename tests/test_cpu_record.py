@@ -23,6 +23,18 @@ def test_sums_deck_and_command_runs(tmp_path):
     assert "   * - rneg\n     - 2\n     - 4\n     - 7\n     - 10" in text
     assert "   * - steady\n     - 1\n     - 120\n     - 120\n     - 220" in text
     assert "took 127 CPU seconds" in text
+    assert "No largest run is over the plan's figure." in text
+
+
+def test_names_runs_over_plan(tmp_path):
+    make_run(tmp_path, "rneg", "tt", "run.log", "Total analysis time (seconds) = 12\n")
+    make_run(tmp_path, "rneg", "slow_cold", "run.log", "Total analysis time (seconds) = 9\n")
+    make_run(tmp_path, "steady", "tt", "command.log", "cpu_s = 219\n")
+    make_run(tmp_path, "servo_loop", "tt", "run.log", "Total analysis time (seconds) = 500\n")
+    output = tmp_path / "cpu.rst"
+    subprocess.run([sys.executable, str(TOOL), str(tmp_path), str(output)], check=True)
+    text = output.read_text()
+    assert "Largest run over the plan's figure: rneg (12 s against 10 s)." in text
 
 
 def test_run_without_cpu_time_fails(tmp_path):

@@ -62,15 +62,23 @@ def main():
         "     - Plan, s per run",
     ]
     total = 0.0
+    over = []
     for bench, runs in sorted(seconds.items()):
         largest = max(value for _, value in runs)
         whole = sum(value for _, value in runs)
         total += whole
         plan = PLAN_SECONDS.get(bench, "none")
+        if plan != "none" and largest > plan:
+            over.append(f"{bench} ({largest:.0f} s against {plan} s)")
         lines += [f"   * - {bench}", f"     - {len(runs)}", f"     - {largest:.0f}", f"     - {whole:.0f}",
                   f"     - {plan}"]
     lines += ["", f"The runs of the benches took {total:.0f} CPU seconds in all. Planted faults,",
-              "builds and the tests are not counted.", ""]
+              "builds and the tests are not counted."]
+    if over:
+        lines += ["", "Largest run over the plan's figure: " + ", ".join(over) + "."]
+    else:
+        lines += ["", "No largest run is over the plan's figure."]
+    lines += [""]
     output.write_text("\n".join(lines))
 
 

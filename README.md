@@ -67,31 +67,40 @@ and the output ready.
 
 ## Results
 
-Figures from one whole `signoff run signoff/algtick.toml`, on the schematic with wire loads
-(run before any block was drawn). The Verilog-A model, its startup bench and the pulling
-bench are not built yet, so their rows have no figure.
-
-Run: `.ci/run` on a clean clone of commit 6e5ff28, 2026-12-25, verdict SIGNOFF OPEN (every
-failure is on the pending list). Schematic figures are simulated with junction areas and wire
-loads; "logic" figures come from Icarus and the OpenROAD flow.
+Figures from `.ci/run` on a clean clone of commit ea83c69, 2026-12-25: `signoff run
+signoff/algtick.toml` gave SIGNOFF OPEN (every failure is on the pending list), and the four
+block configurations gave SIGNOFF PASS. The run took 26 minutes on 8 cores. pierce_amp,
+regulator, core_mirror and aux_amp are drawn, and every bench simulates their extracted
+netlists (capacitance only); bias_splitter, squarer and the logic cells are simulated from
+their schematics with junction areas and wire loads. "extracted" below marks a figure from a
+bench with the drawn blocks in it. "logic" figures come from Icarus and the OpenROAD flow.
+The Verilog-A model, its startup bench and the pulling bench are not built yet, so their rows
+have no figure.
 
 | Row | Limit | tt | slow_cold | fast_hot | From |
 |---|---|---|---|---|---|
-| rneg (start-up negative resistance) | at least 350 kohm | 497.5 | 412.0 | 409.3 | schematic |
-| startup_growth (whole circuit from 1 mV) | at least 350 kohm | 497.2 | not run | not run | schematic |
-| amplitude (gate, peak to peak) | 200 to 500 mV | 316.3 | 256.5 | 419.8 | schematic |
-| duty | 40 to 60 % | 51.71 | 48.10 | 54.69 | schematic |
-| duty_mismatch (10 samples at tt) | 40 to 60 % | 48.66 to 56.16 | | | schematic |
-| supply_current | at most 1.0 uA | 0.2295 | not run | not run | schematic |
-| clock (full-swing cycles after ready) | 16 | 16 | 16 | 16 | schematic |
-| bias_line | at most 2 % | 0.234 | 0.275 | 0.202 | schematic |
-| aux_phase_margin | at least 50 deg | 73.9 | 74.1 | 74.5 | schematic |
-| powerup (ramp against preset) | 95 to 105 % | 100.0 | 100.0 | 100.0 | schematic |
-| regulator_ringing (own row) | at most 50 % | 28.7 | 29.9 | 26.5 | schematic |
+| rneg (start-up negative resistance) | at least 350 kohm | 506.0 | 387.4 | 652.7 | extracted |
+| startup_growth (whole circuit from 1 mV) | at least 350 kohm | 504.1 | not run | not run | extracted |
+| amplitude (gate, peak to peak) | 200 to 500 mV | 282.3 | 220.9 | 357.0 | extracted |
+| duty | 40 to 60 % | 53.91 | 53.87 | 50.95 | extracted |
+| duty_mismatch (10 samples at tt) | 40 to 60 % | 52.64 to 55.94 | | | extracted |
+| supply_current | at most 1.0 uA | 0.2367 | not run | not run | extracted |
+| clock (full-swing cycles after ready) | 16 | 16 | 16 | 16 | extracted |
+| bias_line | at most 2 % | 0.430 | 0.439 | 0.409 | extracted |
+| aux_phase_margin | at least 50 deg | 74.45 | 74.42 | 75.25 | extracted |
+| powerup (ramp against preset) | 95 to 105 % | 100.0 | 100.0 | 100.0 | extracted |
+| regulator_ringing (own row) | at most 50 % | 31.58 | 42.25 | 19.37 | extracted |
+| drain_minimum (own row, xo's lowest) | at least 100 mV | 326.4 | 454.8 | 193.8 | extracted |
+| regulator_headroom (own row, MA's drain) | at least 4 UT | 9.98 | 15.68 | 4.65 | extracted |
+| gate_minimum (own row, xi's lowest) | at least 4 UT | 10.60 | 17.23 | 4.03 | extracted |
+| sink_diode (own row, MND's drain) | at least 4 UT | 8.53 | 11.54 | 5.46 | extracted |
+| servo_phase_margin (own row) | at least 45 deg | 52.17 | 50.00 | 54.51 | extracted |
 | squarer_hysteresis (own row, 30 samples at tt) | at least 5 mV | 18.25 to 22.36 | | | schematic |
 | squarer_noise_margin (own row, 30 samples at tt) | at least 6 | 161 to 192 | | | schematic |
 | squarer_single_edges (own row) | exactly 2 | 2 | 2 | 2 | schematic |
-| squarer_skew (own row) | -1.5 to 1.5 us | -1.09 | -0.98 | -1.14 | schematic |
+| squarer_skew (own row) | -1.5 to 1.5 us | -1.07 | -0.96 | -1.12 | schematic |
+| rule_latchup_tie (own row, drawn blocks) | 0 violations | 0 | | | layout |
+| rule_wide_metal_space (own row, drawn blocks) | 0 violations | 0 | | | layout |
 | logic_bench | 0 failures | 0 | | | logic |
 | logic_reset | 0 unknown outputs | 0 | | | logic |
 | flow_routing | 0 violations | 0 | | | logic |
@@ -101,26 +110,23 @@ loads; "logic" figures come from Icarus and the OpenROAD flow.
 | model_agreement | | no figure | | | model not built |
 | pulling (stretch) | | no figure | | | not built |
 
-core_mirror and aux_amp have since been drawn, and `signoff/core_mirror.toml` and
-`signoff/aux_amp.toml` sign them off (DRC, LVS, extraction and one row each, SIGNOFF PASS on
-a clean clone of commit 1ec743e). Every bench of algtick now simulates their extracted
-netlists. On that clone, aux_phase_margin was 74.46, 74.42 and 75.26 degrees at tt,
-slow_cold and fast_hot, and bias_line 0.234 % at tt. The table above still holds the
-schematic run. The layout and its figures are in `doc/layout.rst`.
+The four block configurations in the same run, each with DRC, LVS, extraction and one row on
+its extracted netlist alone:
 
-pierce_amp has been drawn since, and `signoff/pierce_amp.toml` signs it off with its own
-negative-resistance row (SIGNOFF PASS at commit dcecd8e). In `signoff sim signoff/algtick.toml`
-on that commit, with the extracted netlist of pierce_amp, rneg was 506.9, 388.0 and
-654.1 kohm and servo_phase_margin 52.2, 50.0 and 54.5 degrees at tt, slow_cold and fast_hot.
-The regulator is drawn too, and `signoff/regulator.toml` signs it off on its start-up branch
-current (SIGNOFF PASS on a clean clone of commit 658a1b0). rneg, regulator_ringing and
-bias_line on its extracted netlist are in `doc/layout.rst`.
+| Configuration | Row | Limit | tt | slow_cold | fast_hot |
+|---|---|---|---|---|---|
+| pierce_amp (30469 um2) | pierce_amp_rneg | at least 350 kohm | 395.7 | 369.2 | 421.4 |
+| regulator (33116 um2) | regulator_start | at least 43.5 nA | 62.4 | 48.3 | 78.6 |
+| core_mirror (1024 um2) | core_mirror_ratio, worst of its sweep | at least 7.0 | 7.970 | 7.980 | 7.670 |
+| aux_amp (335 um2) | aux_amp_setpoint, worst of its sweep | at most 400 mV | 291.6 | 357.5 | 206.5 |
 
 supply_current and startup_growth are judged at tt alone, as their locked rows set. The
-planted fault `ready_on_rising_edge` is caught by logic_bench. The planted fault
-`no_start_current` is not caught, because the regulator starts from leakage at every corner
-without its start-up sink, so it stays listed as a miss. CPU time of each bench is in
-`doc/cpu.rst`.
+planted faults `filter_capacitor_half` (regulator_ringing 87.96 % at slow_cold),
+`mirror_seven_units`, `mirror_gate_line_short` and `ready_on_rising_edge` are caught. The
+planted fault `no_start_current` is not caught, because the regulator starts from leakage at
+every corner without its start-up sink, so it stays listed as a miss. gate_minimum holds at
+fast_hot by 0.03 UT. The six corner crossings are in `doc/crossings.rst`, the CPU time of
+each bench in `doc/cpu.rst`, and the layouts in `doc/layout.rst`.
 
 ## Use
 
