@@ -24,13 +24,15 @@ Findings
      - The load budget counted C0 as load, so the crystal saw 5.7 pF instead of 7 pF and
        ran 34 ppm fast.
      - major
-     - C1 and C2 are 89 um cap_cmim squares (11.9 pF), 13.4 pF on each pin with pad and
-       board, and Lm is tuned to C0 plus 7 pF.
+     - C1 and C2 were 89 um cap_cmim squares (11.9 pF), 13.4 pF on each pin with pad and
+       board, and Lm is tuned to C0 plus 7 pF. Since S1, C1 is two and C2 four 54 um units, at
+       the same 7 pF load.
      - ``rneg`` prints ``load_pf`` (passive load without C0) at every corner.
    * - R2
      - The start-up current formula carried a factor n that a substrate bulk does not give.
      - major
      - I = UT ln(K) / RB with K = 22 and RB = 2.7 Mohm (rhigh, 104 um) for N = 8 mirror units.
+       Since S7, K = 8 and RB is 1.07 Mohm of rppd at tt (C5 below).
      - ``rneg`` (``core_start_na``) and ``amplitude`` at every corner.
    * - R3
      - A single weak-inversion pseudo-resistor rectifies its swing and shifts the DC as much
@@ -38,7 +40,8 @@ Findings
      - major
      - R1 is a linear rhigh resistor. The gate bias is a saturating servo pair, whose
        push and pull currents come from matched mirrors, so it holds the time that xi
-       spends above xo at one half (see C2 below).
+       spends above xo at one half (see C2 below). Since S2 both currents come from the
+       splitter's vbs.
      - ``amplitude`` prints the DC shift of MA's gate and of xo against xi. ``steady``
        prints the duty cycle.
    * - R4
@@ -93,9 +96,10 @@ Findings
      - With xi held, the regulator needs Cf above gB R1 Cc, which a 1 ms R1 Cc would make
        about 490 pF.
      - major
-     - R1 Cc is 20 us (R1 12 Mohm of rhigh, Cc 1.7 pF) and Cf is 15 pF, 2.3 times
-       gB R1 Cc. The product gB R1 Cc is set by R1 / RB, a ratio of two rhigh resistors,
-       so it holds over corners.
+     - R1 Cc is 20 us (R1 12 Mohm of rhigh, Cc 1.7 pF) and Cf was 15 pF, 2.3 times
+       gB R1 Cc. The product gB R1 Cc was set by R1 / RB, a ratio of two rhigh resistors.
+       Since RB became rppd (S7), that ratio follows the two materials' spreads, and Cf is
+       30 pF (``doc/failures.rst``, "Coupling to MA lost at fast_hot when R1 was halved").
      - ``reg_step`` steps the held gate by 5 mV and prints the ringing of ia.
 
 Changes made while building the first circuits

@@ -196,16 +196,17 @@ Regulator without hold at fast_hot
 Steady amplitude spread with rhigh for RB
    The start-up current is UT ln(K) / RB. With RB of rhigh (25% process spread, -2300 ppm/K)
    it ran from 280 nA at slow_cold to 750 nA at fast_hot, and the gate amplitude from 224 to
-   378 mV pp. RB is now rppd (10% spread, +170 ppm/K), 1.2 Mohm, which gives 387 to 635 nA.
-   Run: ``rneg`` and ``amplitude`` at the three corners.
+   378 mV pp. RB is now rppd (10% spread, +170 ppm/K), 0.97 to 1.17 Mohm over the corners, which gives
+   387 to 635 nA.
+   Run: ``rneg`` and ``amplitude`` at the three corners; RB and the currents as
+   ``powerup`` and ``rneg`` print them in the CI run on a clean clone of ea83c69.
 
 Coupling to MA lost at fast_hot when R1 was halved
    Halving R1 to 6 Mohm to damp the regulator put the corner of R1 Cc near 32 kHz. With rhigh
    at its low corner and hot, MA saw 77% of the gate swing at fast_hot against 92% at
    slow_cold, which widened the amplitude spread. R1 is back at 12 Mohm and Cf doubled to
    30 pF, which keeps the ringing under 50% and MA's share at 85% or more.
-   Run: ``amplitude`` at the three corners, ``reg_step``
-  .
+   Run: ``amplitude`` at the three corners, ``reg_step``.
 
 Newton lost the operating point at slow_cold
    After the stacked gates came in, ``op`` fell back to a transient operating point, which
@@ -258,6 +259,7 @@ Amplifier bench settled with M1 off
    pull xo above vdd, so the deck now takes its current from a long PMOS copy of the mirror, and
    it fails when M1 carries less than 340 nA.
    Run: ``signoff sim signoff/pierce_amp.toml pierce_amp_rneg --corner tt,slow_cold,fast_hot --schematic``.
+
 CF over the largest MIM device
    CF as one cmim of 141 um square is 19,881 um2, and MIM.g of the kit's deck allows
    5625 um2 for one MIM device. CF is drawn as four plates of 70.5 um in parallel, which LVS

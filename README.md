@@ -25,14 +25,15 @@ cycles.
 ```
 
 M1 is six 0.3 um by 0.13 um gates in series. On this kit the halo implant gives short gates
-the highest threshold, so the stack needs about 0.49 V for its 500 nA peak at fast_hot
-(a DC sweep of the stack alone, a scratch deck not kept in the project), and the crystal's
-pins sit high enough for xi and xo to swing without reaching ground. C2 is
+the highest threshold, so the stack's gate rests at 0.51 V at fast_hot with 635 nA of
+start-up core current, 0.58 V at tt and 0.65 V at slow_cold (``rneg`` in the CI run of
+ea83c69, extracted), and the crystal's pins sit high enough for xi and xo to swing without
+reaching ground. C2 is
 twice C1 at the same 7 pF load, so the drain swings about half as far as the gate. The
 regulator's units, MA and the eight MB, are pairs of 0.5 um by 0.13 um gates in series for
 the same reason: at fast_hot a long lv device conducts nanoamperes with no gate voltage, and
 the regulator would lose its hold. RB is rppd, whose 10% spread keeps the start-up current
-within 387 to 635 nA from slow_cold to fast_hot (``rneg`` on the schematic).
+within 387 to 635 nA from slow_cold to fast_hot (``rneg`` in the same run).
 
 The specification asks for M1's gate to be biased from its drain through a weak-inversion
 MOS pseudo-resistor. algtick departs from that. Its gate bias is a saturating weak-inversion
@@ -43,8 +44,9 @@ cycle does not depend on the drain's harmonics. A single or anti-series MOS pseu
 rectifies the swing it sees: with the first such element xo sat 70 mV above xi and the
 comparator's input spent 37% of each period above zero (``doc/failures.rst``, "Gate bias
 rectified by the drain's harmonics", ``amplitude`` at tt). The pair's currents come from the
-splitter, not from the core current, so its transconductance stays between 14 and 18 nS
-at every corner and start-up current (``rneg`` prints it as ``servo_gm_ns``). R1, which biases MA's gate
+splitter, not from the core current, so its transconductance does not follow the core
+current: 16.3, 17.9 and 14.7 nS at tt, slow_cold and fast_hot (``rneg`` prints it as
+``servo_gm_ns``, in the same run). R1, which biases MA's gate
 from ia, is a linear 12 Mohm rhigh resistor rather than a pseudo-resistor, for the same
 reason: it sees the full gate swing through Cc and must not shift MA's DC.
 
@@ -116,9 +118,13 @@ its extracted netlist alone:
 | Configuration | Row | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|---|
 | pierce_amp (30469 um2) | pierce_amp_rneg | at least 350 kohm | 395.7 | 369.2 | 421.4 |
-| regulator (33116 um2) | regulator_start | at least 43.5 nA | 62.4 | 48.3 | 78.6 |
-| core_mirror (1024 um2) | core_mirror_ratio, worst of its sweep | at least 7.0 | 7.970 | 7.980 | 7.670 |
+| regulator (33116 um2) | regulator_start | at least 43.7 nA | 62.4 | 48.3 | 78.6 |
+| core_mirror (1024 um2) | core_mirror_ratio, worst of its sweep | at least 7.25 | 7.970 | 7.980 | 7.670 |
 | aux_amp (335 um2) | aux_amp_setpoint, worst of its sweep | at most 400 mV | 291.6 | 357.5 | 206.5 |
+
+The limits of regulator_start and core_mirror_ratio were raised after that run, from 43.5 nA
+and 7.0, to follow rneg's extracted worst at slow_cold (`doc/layout.rst`); the run's figures
+meet the new limits.
 
 supply_current and startup_growth are judged at tt alone, as their locked rows set. The
 planted faults `filter_capacitor_half` (regulator_ringing 87.96 % at slow_cold),
