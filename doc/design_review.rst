@@ -102,8 +102,8 @@ Findings
        30 pF (``doc/failures.rst``, "Coupling to MA lost at fast_hot when R1 was halved").
      - ``reg_step`` steps the held gate by 5 mV and prints the ringing of ia.
 
-Changes made while building the first circuits
-----------------------------------------------
+Changes to the plan made while building the circuits
+----------------------------------------------------
 
 .. list-table::
    :header-rows: 1
@@ -135,6 +135,14 @@ Changes made while building the first circuits
        three times on each slow edge (``squarer`` at tt).
      - The hysteresis is static, from cross-coupled loads, and the bench counts the
        crossings of each ramp (``squarer_single_edges``).
+   * - C5
+     - The plan set K about 22. With the stacked short units of S7 and RB lengthened to keep
+       the start-up current (386.6 against 387.4 nA at slow_cold in ``rneg``), K = 22 gave
+       444.5 mV pp at fast_hot, MA's drain at 3.83 UT and xi down to 58 mV (``amplitude`` at
+       fast_hot on the schematic of a patched copy of commit b7299d5, not kept).
+     - K = 8, with MA at the centre of a 3 by 3 array, regulates earlier in the swing: the same
+       run with K = 8 gave 355.4 mV pp, MA's drain at 4.61 UT and xi down to 122 mV. The
+       rows ``regulator_headroom`` and ``gate_minimum`` hold it.
 
 Review of the first circuit
 ---------------------------

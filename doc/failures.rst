@@ -201,6 +201,15 @@ Steady amplitude spread with rhigh for RB
    Run: ``rneg`` and ``amplitude`` at the three corners; RB and the currents as
    ``powerup`` and ``rneg`` print them in the CI run on a clean clone of ea83c69.
 
+Regulated amplitude too high at fast_hot with K = 22
+   With the stacked short units and RB lengthened from 52 to 77.3 um to keep the start-up
+   current, the plan's K = 22 let the gate swing to 444.5 mV pp at fast_hot before the
+   regulator cut the core current. MA's drain fell to 3.83 UT, under regulator_headroom, and
+   xi to 58 mV, about 2 UT. K = 8 cuts the current earlier in the swing: 355.4 mV pp, 4.61 UT
+   and 122 mV in the same run.
+   Run: ``signoff sim signoff/algtick.toml amplitude --corner fast_hot --schematic`` on a
+   copy of commit b7299d5 with K = 22 and on the commit itself (the patched copy is not kept).
+
 Coupling to MA lost at fast_hot when R1 was halved
    Halving R1 to 6 Mohm to damp the regulator put the corner of R1 Cc near 32 kHz. With rhigh
    at its low corner and hot, MA saw 77% of the gate swing at fast_hot against 92% at
