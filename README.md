@@ -123,8 +123,9 @@ its extracted netlist alone:
 | aux_amp (335 um2) | aux_amp_setpoint, worst of its sweep | at most 400 mV | 291.6 | 357.5 | 206.5 |
 
 The limits of regulator_start and core_mirror_ratio were raised after that run, from 43.5 nA
-and 7.0, to follow rneg's extracted worst at slow_cold (`doc/layout.rst`); the run's figures
-meet the new limits.
+and 7.0, to follow rneg's extracted worst at slow_cold (`doc/layout.rst`). `.ci/run` on a clean
+clone of a73884c, with the new limits and changes to comments and docs only, gave the same
+figures in every row above and SIGNOFF PASS on the four blocks, in 23 minutes.
 
 supply_current and startup_growth are judged at tt alone, as their locked rows set. The
 planted faults `filter_capacitor_half` (regulator_ringing 87.96 % at slow_cold),
