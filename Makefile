@@ -6,9 +6,9 @@ BLOCKS := pierce_amp regulator core_mirror aux_amp bias_splitter squarer
 NETLISTS := $(BLOCKS:%=build/netlist/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all venv schematics netlist logic luts test steady signoff clean
+.PHONY: all venv schematics netlist logic luts model test steady signoff clean
 
-all: venv schematics netlist logic luts layout
+all: venv schematics netlist logic luts layout model
 
 venv: $(VENV)/.done
 
@@ -50,6 +50,7 @@ include tools/luts.mk
 include rtl/logic.mk
 include flow/flow.mk
 include layout/layout.mk
+include model/model.mk
 include tools/layout.mk
 
 # corner crossings, run once outside CI; writes doc/crossings.rst
