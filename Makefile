@@ -57,3 +57,4 @@ include tools/layout.mk
 .PHONY: crossings
 crossings: all
 	$(PY) tools/crossings.py
+include tools/datasheet.mk

@@ -14,5 +14,7 @@ adut [clk_sq_d rst_n_d] [ready_d] clk_ready_vvp8192
 adac [ready_d] [ready] clk_ready_drive
 .ends clk_ready_count8192
 
-.model clk_ready_threshold adc_bridge in_low=0.45 in_high=0.65
+* one threshold at mid-supply: a band between two would turn a slow edge into 0, X, 1, which
+* Verilog counts as two rising edges
+.model clk_ready_threshold adc_bridge in_low={vdd/2} in_high={vdd/2}
 .model clk_ready_drive dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n

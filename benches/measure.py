@@ -121,6 +121,64 @@ def read_wrdata(path, names):
     return result
 
 
+def read_raw(path, names):
+    """Real vectors from an ngspice binary raw file of one plot; the scale comes as 'time'.
+
+    Each point is the scale and then every vector as little-endian doubles, in the order
+    of the Variables list, so the file's size must match the header exactly.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"{path}: no such raw file")
+    data = path.read_bytes()
+    marker = data.find(b"Binary:\n")
+    if marker < 0:
+        raise ValueError(f"{path}: no 'Binary:' section, not a binary raw file")
+    header = data[:marker].decode("ascii", errors="replace").splitlines()
+
+    fields = {}
+    variables = []
+    in_variables = False
+    for line in header:
+        if in_variables:
+            parts = line.split()
+            if len(parts) < 3 or not parts[0].isdigit() or int(parts[0]) != len(variables):
+                raise ValueError(f"{path}: garbled variable line {line!r}")
+            variables.append(parts[1].lower())
+            continue
+        if line.startswith("Variables:"):
+            in_variables = True
+            continue
+        key, _, value = line.partition(":")
+        fields[key.strip()] = value.strip()
+
+    if "complex" in fields.get("Flags", ""):
+        raise ValueError(f"{path}: complex data, a real transient plot expected")
+    try:
+        count = int(fields["No. Variables"])
+        points = int(fields["No. Points"])
+    except (KeyError, ValueError):
+        raise ValueError(f"{path}: header lacks the numbers of variables and points") from None
+    if count != len(variables) or count < 2 or points < 2:
+        raise ValueError(f"{path}: {len(variables)} variables listed, {count} announced, {points} points")
+    body = data[marker + len(b"Binary:\n"):]
+    if len(body) != 8 * count * points:
+        raise ValueError(f"{path}: {len(body)} bytes of data, {8 * count * points} expected")
+
+    table = np.frombuffer(body, dtype="<f8").reshape(points, count)
+    result = {"time": table[:, 0].copy()}
+    for name in names:
+        key = name.lower()
+        if key not in variables[1:]:
+            raise ValueError(f"{path}: no vector {name}")
+        result[name] = table[:, variables.index(key)].copy()
+    if not np.all(np.isfinite(table)):
+        raise ValueError(f"{path}: NaN or infinite samples")
+    if np.any(np.diff(result["time"]) <= 0):
+        raise ValueError(f"{path}: time is not strictly increasing")
+    return result
+
+
 # periodic signals
 
 def fundamental(t, v, frequency, periods=None):

@@ -52,12 +52,28 @@ SHUNT = ".options rshunt=1e11\n"
 
 
 
-def run(settings, name, deck):
-    """Run one deck in the bench's folder and return its output; any ngspice error raises."""
+def current_cpu():
+    """The processor this process last ran on, from /proc/self/stat."""
+    fields = Path("/proc/self/stat").read_text().rsplit(")", 1)[1].split()
+    return int(fields[36])
+
+
+def run(settings, name, deck, single_core=False):
+    """Run one deck in the bench's folder and return its output; any ngspice error raises.
+
+    With single_core, ngspice and its co-simulation thread are held on the processor that
+    the bench runs on. d_cosim hands every time step to Icarus's thread and waits for it,
+    and a hand-off between two cores took four times as long as the simulation itself.
+    """
     folder = settings["dir"]
     path = folder / f"{name}.sp"
     path.write_text(deck)
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    pin = None
+    if single_core:
+        cpu = current_cpu()
+        pin = lambda: os.sched_setaffinity(0, {cpu})  # noqa: E731
+    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
+                            preexec_fn=pin)
     log = result.stdout + result.stderr
     (folder / f"{name}.log").write_text(log)
     fatal = fatal_lines(log)

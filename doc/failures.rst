@@ -361,3 +361,22 @@ Whole-circuit bench stopped at the clock gate
    removed from ``benches/spice.py``.
    Run: ``steady`` at ss_1v3_cold_bcs on commit eaced0d, and its whole-circuit deck with each
    change above.
+
+Clock-ready released after half its count on the model
+   The first start-up run on the model set ready 4123 cycles after the squarer's first
+   toggle, not 8192. The threshold bridge in front of clk_ready in Icarus had a band from
+   0.45 to 0.65 V that it reports as unknown. The model's comparator takes about a
+   microsecond to cross mid-supply, so most of its rising edges were sampled inside the band
+   and reached the counter as 0 to X and X to 1, which Verilog counts as two rising edges.
+   The transistor squarer's edges take about a nanosecond and were seldom caught in the band,
+   which is why ``steady`` (COUNT = 8) did not show it. The bridge now has one threshold at
+   half the supply, and the same run set ready 8222 cycles after the first toggle.
+   Run: ``benches/startup.py``'s deck at tt with parameters typed in before the fit existed
+   (scratch run, not kept).
+
+Co-simulation slower than the model
+   d_cosim hands every accepted time step to Icarus's thread and waits for it. With the two
+   threads on different cores, 0.05 s of the model took 12.4 s, against 2.8 s with ngspice
+   held on one core. ``spice.run`` now holds the start-up run on the processor that its
+   bench runs on.
+   Run: the same deck cut to 0.05 s, with and without ``taskset``.

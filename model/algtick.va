@@ -109,7 +109,7 @@ module core_mirror_model(vdd, bp, ia, xo, vss);
 endmodule
 
 // squarer: a comparator state with hysteresis and a first-order delay, high while xi sits
-// below xo, driving clk_sq to vdd or vss through its output resistance
+// above xo, as the transistors' clk_sq, driving clk_sq to vdd or vss through its output resistance
 module squarer_model(vdd, xi, xo, clk_sq, vss);
     inout vdd, xi, xo, clk_sq, vss;
     electrical vdd, xi, xo, clk_sq, vss;
@@ -125,8 +125,8 @@ module squarer_model(vdd, xi, xo, clk_sq, vss);
     real drive, level;
 
     analog begin
-        // delay dy/dt = tanh((xo - xi - offset + hysteresis y) / width) - y
-        drive = tanh((V(xo, xi) - offset + hysteresis * V(state, vss)) / width);
+        // delay dy/dt = tanh((xi - xo - offset + hysteresis y) / width) - y
+        drive = tanh((V(xi, xo) - offset + hysteresis * V(state, vss)) / width);
         I(state, vss) <+ scale * (V(state, vss) - drive);
         I(state, vss) <+ ddt(scale * delay * V(state, vss));
 

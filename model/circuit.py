@@ -22,12 +22,18 @@ CLOCK_LOAD = "csq clk_sq 0 5f\n"
 
 
 def cards(parameters):
-    """One .model card and one instance a block, from {block: {parameter: value}}."""
-    missing = [block for block in BLOCKS if block not in parameters]
+    """One .model card and one instance a block, from {block: {parameter: value}}; the
+    squarer may be left out."""
+    missing = [block for block in BLOCKS if block not in parameters and block != "squarer"]
     if missing:
         raise ValueError(f"no parameters for {', '.join(missing)}")
+    unknown = sorted(set(parameters) - set(BLOCKS))
+    if unknown:
+        raise ValueError(f"no model block named {', '.join(unknown)}")
     lines = []
     for block, (module, ports) in BLOCKS.items():
+        if block not in parameters:
+            continue
         values = parameters[block]
         if not values:
             raise ValueError(f"{block}: empty parameter set")
@@ -56,8 +62,10 @@ def preamble(settings, title):
 
 def testbench(parameters, vdd, arm_lines):
     """Supply, model blocks, C0 and the pins around the arm given."""
-    lines = [f"vdd vdd 0 {vdd:.6g}", cards(parameters).rstrip(), CLOCK_LOAD.rstrip(),
-             "xshunt xi xo crystal_shunt", "xpins xi xo 0 crystal_pins"]
+    lines = [f"vdd vdd 0 {vdd:.6g}", cards(parameters).rstrip()]
+    if "squarer" in parameters:
+        lines.append(CLOCK_LOAD.rstrip())
+    lines += ["xshunt xi xo crystal_shunt", "xpins xi xo 0 crystal_pins"]
     lines += list(arm_lines)
     return "\n".join(lines) + "\n"
 

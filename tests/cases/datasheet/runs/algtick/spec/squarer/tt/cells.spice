@@ -1,0 +1,4 @@
+* The cells of bench squarer
+* squarer
+.subckt squarer a b
+.ends squarer

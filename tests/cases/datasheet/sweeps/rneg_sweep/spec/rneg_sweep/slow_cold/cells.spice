@@ -1,0 +1,7 @@
+* The cells of bench rneg_sweep
+* amp, extracted by Magic
+.subckt amp a b
+.ends amp
+* squarer
+.subckt squarer a b
+.ends squarer
