@@ -53,8 +53,10 @@ Findings
      - COUNT was sized at the fastest corner while the half-envelope condition binds at the
        slowest.
      - major
-     - COUNT = 8192.
-     - ``startup`` (model), not built yet and listed in ``signoff/pending``.
+     - COUNT = 8192. On the model, ready comes 0.46 to 0.62 s after a 10 uV disturbance,
+       with the envelope at 99% of its settled value at every corner, so COUNT was kept.
+     - ``startup`` (model) at every corner: ``ready_s``, ``ready_envelope_pct`` and
+       ``first_toggle_gate_mv``.
    * - R6
      - The steady bench preset the arm and the filter but not the gate bias.
      - major
@@ -86,12 +88,12 @@ Findings
        held at 5 mV or more each way after mismatch and at six times or more the input
        noise from .noise. With xi and xo swinging about equally, first edges are estimated to
        come near 10 mV of gate amplitude instead of 1 mV. That shortens the time from first
-       edge to half envelope and puts the ready flag later in the envelope, so COUNT = 8192
-       is expected to keep its margin. The estimate is not simulated, and the startup bench
-       that will check it on the model is not built yet.
+       edge to half envelope and puts the ready flag later in the envelope. On the model
+       clk_sq first toggles at 7.4 mV pp of gate amplitude at fast_hot, 14.8 at tt and 25.2
+       at slow_cold, and ready still comes at 99% of the settled envelope.
      - ``squarer`` at every corner with 30 mismatch samples at tt, rows
        ``squarer_hysteresis``, ``squarer_noise_margin``, ``squarer_single_edges`` and
-       ``squarer_skew``.
+       ``squarer_skew``. ``startup`` prints ``first_toggle_gate_mv``.
    * - 4.2
      - With xi held, the regulator needs Cf above gB R1 Cc, which a 1 ms R1 Cc would make
        about 490 pF.
@@ -206,13 +208,15 @@ eased.
    * - S6
      - No circuit fault was caught.
      - minor
-     - Two circuit faults are planted, each a patch to the schematic or the layout script of a
-       drawn block: the regulator's filter capacitor at half size (``filter_capacitor_half``)
-       and the mirror row drawn with seven PO units (``mirror_seven_units``).
+     - Three circuit faults are planted, each a patch to the schematic or the layout script of a
+       drawn block: the regulator's filter capacitor at half size (``filter_capacitor_half``),
+       the mirror row drawn with seven PO units (``mirror_seven_units``), and RB drawn 1.5
+       times too long (``regulator_resistor_long``), which moves the model's start-up.
        ``no_start_current`` stays as a listed miss.
-     - ``filter_capacitor_half`` must fail ``regulator_ringing`` (``reg_step``) and
-       ``mirror_seven_units`` must fail ``core_mirror_ratio``; both are ``[[fault]]`` entries
-       that CI runs.
+     - ``filter_capacitor_half`` must fail ``regulator_ringing`` (``reg_step``),
+       ``mirror_seven_units`` must fail ``core_mirror_ratio``, and
+       ``regulator_resistor_long`` must fail ``envelope_ripple`` (``startup``); all are
+       ``[[fault]]`` entries that CI runs.
    * - S7
      - MA's drain fell to 1.5 UT while regulating, and the 1 nA start-up sink was 10% of the
        regulated branch current.

@@ -160,7 +160,7 @@ core gives the levels at which the blocks are held.
    * - hysteresis, offset
      - squarer with isq from the splitter, xi and xo driven through 20 kohm, xo opposite to xi
        at half its swing, xi - xo ramped from -60 to 60 mV and back over 2 ms. The two trip
-       points give hysteresis as their mean magnitude and offset as minus their mean.
+       points give hysteresis as their mean magnitude and offset as their mean.
    * - delay
      - the same squarer on a 32.768 kHz tone of 1.5 times the gate peak in xi - xo. delay is
        solved so that the model's state, integrated from its own equation, gives the
@@ -183,6 +183,51 @@ periods, each from the last one's final state, until the DC of xi, xo and ia ove
 periods moves by less than 0.2 mV and the negative resistance by less than 300 ohm between
 steps. The model runs fast enough that no slow node is extrapolated. The supply is an
 argument, so the search can run anywhere from 1.1 to 1.3 V.
+
+Start-up on the model
+---------------------
+
+The ``startup`` bench (benches/startup.py) fits the blocks at its corner as above and runs the
+model, C0, the pins and the crystal's arm for 1.25 s with clk_ready at COUNT = 8192 in Icarus
+through d_cosim. The arm's capacitor is preset so that xi starts swinging at 10 uV peak
+(``start_gate_uv`` prints the first cycle's envelope). rst_n is pulsed low at 1 us and released
+after 1.5 periods, because the registers leave their unknown state only on an edge of rst_n.
+The run uses the trapezoidal rule with 64 steps a period and no shunt conductance, since the
+arm's inner nodes swing by hundreds of volts.
+
+The envelope of xi is half its maximum less its minimum in each period. The bench prints:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 72
+
+   * - Figure
+     - Definition
+   * - ready_s
+     - the time at which ready crosses half the supply
+   * - ready_envelope_pct
+     - the envelope at ready over the settled envelope, the mean over the run's last 50 ms
+   * - ripple_pct
+     - maximum less minimum of the envelope over its mean, in the 50 ms after ready, so an
+       envelope still growing when the clock is released counts against it
+   * - relaxation_cycles
+     - minima of the envelope after ready more than 1% of its mean below the maxima on both
+       sides
+   * - first_toggle_gate_mv
+     - the gate amplitude, peak to peak, at the first crossing of mid-supply by clk_sq after
+       the first two periods, in which the model's comparator may leave its balance
+   * - ready_after_toggle_cycles
+     - periods from that toggle to ready, 8192 and a few more while the first edges come
+       only on alternate trips
+
+ready_after_toggle_cycles checks that the co-simulation counts every edge once
+(``doc/failures.rst``, "Clock-ready released after half its count on the model"). The bench
+fails when ready does not rise, rises twice, or rises less than 50 ms before the end.
+The planted fault ``regulator_resistor_long`` (RB drawn 78 um long) is aimed at
+``envelope_ripple``: in a run of the patched project at slow_cold before the CI run, ready came
+at 1.047 s with the envelope at 82% of its settled value, and the ripple after ready was 10.3%.
+RB drawn 65 um long (1.25 times) gave 0.806 s, 93% and 4.2% in the same kind of run, and was
+not kept as a fault.
 
 Results
 -------

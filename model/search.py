@@ -34,7 +34,7 @@ SEED_REACTANCE = -1 / (2 * math.pi * spice.FREQUENCY * 7e-12)
 def _complete(parameters):
     """Every block's parameters with the .va defaults filled in, for the core current."""
     return {block: {**fit.va_defaults(module), **parameters[block]}
-            for block, (module, _) in circuit.BLOCKS.items()}
+            for block, (module, _) in circuit.BLOCKS.items() if block in parameters}
 
 
 def core_current(mirror, vdd, bp, xo):

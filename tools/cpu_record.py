@@ -12,7 +12,8 @@ from collections import defaultdict
 from pathlib import Path
 
 PLAN_SECONDS = {"rneg": 10, "bias_line": 10, "aux_loop": 20, "powerup": 80, "amplitude": 180,
-                "steady": 220, "growth": 300, "logic": 30, "flow": 600}
+                "steady": 220, "growth": 300, "logic": 30, "flow": 600, "startup": 250, "model": 300,
+                "pulling": 20}
 ANALYSIS = re.compile(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)")
 COMMAND = re.compile(r"^cpu_s = ([0-9.eE+-]+)\s*$", re.M)
 

@@ -129,18 +129,18 @@ extracted netlist alone:
 | aux_amp (335 um2) | aux_amp_setpoint, worst of its sweep | at most 400 mV | 291.6 | 357.5 | 206.5 | extracted |
 <!-- end of the generated results -->
 
-The limits of regulator_start and core_mirror_ratio were raised after that run, from 43.5 nA
-and 7.0, to follow rneg's extracted worst at slow_cold (`doc/layout.rst`). `.ci/run` on a clean
-clone of a73884c, with the new limits and changes to comments and docs only, gave the same
-figures in every row above and SIGNOFF PASS on the four blocks, in 23 minutes.
-
 supply_current and startup_growth are judged at tt alone, as their locked rows set. The
-planted faults `filter_capacitor_half` (regulator_ringing 87.96 % at slow_cold),
-`mirror_seven_units`, `mirror_gate_line_short` and `ready_on_rising_edge` are caught. The
-planted fault `no_start_current` is not caught, because the regulator starts from leakage at
-every corner without its start-up sink, so it stays listed as a miss. gate_minimum holds at
-fast_hot by 0.03 UT. The six corner crossings are in `doc/crossings.rst`, the CPU time of
-each bench in `doc/cpu.rst`, and the layouts in `doc/layout.rst`.
+start-up rows come from the Verilog-A model (`doc/model.rst`), whose parameters the `model`
+and `startup` benches fit at each corner from simulations of the extracted blocks. The model's
+steady amplitude is compared with the transistors' in the same run (`model_agreement`).
+pulling is a stretch row and gates nothing. The planted faults `filter_capacitor_half`
+(regulator_ringing at slow_cold), `regulator_resistor_long` (envelope_ripple on the model at
+slow_cold), `mirror_seven_units`, `mirror_gate_line_short` and `ready_on_rising_edge` are
+caught. The planted fault `no_start_current` is not caught, because the regulator starts from
+leakage at every corner without its start-up sink, so it stays listed as a miss.
+gate_minimum holds at fast_hot by 0.03 UT. The datasheet is `doc/datasheet.rst`, the six
+corner crossings are in `doc/crossings.rst`, the CPU time of each bench in `doc/cpu.rst`, and
+the layouts in `doc/layout.rst`.
 
 ## Use
 
@@ -153,12 +153,15 @@ and the tests with
     make test
 
 `make all` builds the Python environment, the schematics and their netlists, the logic's
-co-simulation objects, and the GDS of the drawn blocks (`make layout`). `make signoff` runs
+co-simulation objects, the GDS of the drawn blocks (`make layout`) and the Verilog-A model
+(`make model`). `make signoff` runs
 `signoff run` on every configuration in `signoff/`. Items not met yet are listed, with their
 reasons, in `signoff/pending`. Two longer jobs run outside CI: `make crossings` runs the
 shortest bench of each block and the whole circuit at the corner crossings of
 `crossings/crossings.toml` and writes `doc/crossings.rst`, and `make layout-png` draws the
-pictures in `doc/layout/`.
+pictures in `doc/layout/`. After a whole `signoff run`, `make datasheet DATASHEET_RUN='...'`
+runs the datasheet's sweeps and writes the tables and curves of `doc/datasheet.rst` and the
+results above from that run's folders.
 
 ## Tools
 
@@ -170,6 +173,7 @@ pictures in `doc/layout/`.
 | KLayout 0.30 with the kit's PCells | layout scripts of the drawn blocks, and the kit's DRC deck in signoff |
 | Magic and netgen | extraction and LVS of the drawn blocks in signoff |
 | Icarus Verilog | clk_ready in the benches through d_cosim, and its own testbenches in tb/ |
+| OpenVAF | compiles the Verilog-A model to OSDI for ngspice |
 | OpenROAD-flow-scripts in `$FLOW_HOME` (Yosys with read_slang, OpenROAD) | clk_ready through the kit's stock flow (`make flow`) |
 | Python 3.11 with numpy, scipy, matplotlib, pytest and klayout | benches, measurements, the own layout-rule checks and pictures, tests; installed from requirements.txt |
 | IHP SG13G2 kit 0.3.0 in `$PDK_ROOT` | devices, standard cells, xschem symbols |
@@ -187,6 +191,7 @@ pictures in `doc/layout/`.
 | tb/ | clk_ready's self-checking testbench and its reset test |
 | flow/ | clk_ready's flow configuration, constraints and timing script |
 | benches/ | ngspice decks, the crystal model, command benches and the measurement code |
+| model/ | the Verilog-A model, its fit to block simulations, its decks and its amplitude search |
 | signoff/ | configuration, the locked limits copy and the pending list |
 | tests/ | tests of the measurement code, test inputs in tests/cases, planted faults in tests/faults |
-| doc/ | design review, design failures, corner crossings, CPU record, layout and its pictures |
+| doc/ | datasheet and its curves, the model, design review, design failures, corner crossings, CPU record, layout and its pictures |
