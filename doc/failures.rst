@@ -380,3 +380,19 @@ Co-simulation slower than the model
    held on one core. ``spice.run`` now holds the start-up run on the processor that its
    bench runs on.
    Run: the same deck cut to 0.05 s, with and without ``taskset``.
+
+Model's amplitude 12% high at fast_hot
+   The first fit of the regulator anchored unit_current at zero amplitude. The fitted slope is
+   an effective one (2.0 to 3.6), so the model's ia then fell with the current far faster than
+   the transistors' did, to a few UT at the steady amplitude at fast_hot, and the model's MA
+   left saturation. The model's amplitude came out 12.3% above the transistors'. unit_current
+   is now taken at the steady step of the driven curve, where MA's drain voltage matters, and
+   the difference is 1.8% at fast_hot.
+   Run: ``model`` at fast_hot, ``signoff sim`` on the working tree before commit a2a702b.
+
+Model's squarer inverted
+   The model's squarer was written with clk_sq high while xi sits below xo. The fit's ramp
+   showed the transistors' clk_sq rising as xi rises above xo (``squarer_rises_with_xi`` = 1),
+   so the two clocks were half a period apart. The model now follows the transistors, and the fit
+   fails if the transistors' polarity ever changes.
+   Run: ``model`` at tt, ``signoff sim`` on the working tree before commit a2a702b.

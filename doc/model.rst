@@ -223,16 +223,66 @@ The envelope of xi is half its maximum less its minimum in each period. The benc
 ready_after_toggle_cycles checks that the co-simulation counts every edge once
 (``doc/failures.rst``, "Clock-ready released after half its count on the model"). The bench
 fails when ready does not rise, rises twice, or rises less than 50 ms before the end.
+In the CI run on a clean clone of commit 8eeaf36 on 2026-12-26 (blocks fitted on their
+extracted netlists, squarer and splitter on their schematics):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - slow_cold
+     - fast_hot
+   * - ready_s
+     - at most 1 s
+     - 0.5323
+     - 0.6212
+     - 0.4618
+   * - ready_envelope_pct
+     - at least 50 %
+     - 99.74
+     - 99.18
+     - 99.65
+   * - ripple_pct
+     - at most 5 %
+     - 0.3335
+     - 0.7375
+     - 0.3724
+   * - relaxation_cycles
+     - 0
+     - 0
+     - 0
+     - 0
+   * - first_toggle_gate_mv
+     -
+     - 14.81
+     - 25.15
+     - 7.404
+   * - ready_after_toggle_cycles
+     -
+     - 8734
+     - 8197
+     - 8832
+   * - start_gate_uv
+     -
+     - 9.398
+     - 9.725
+     - 8.814
+
+Ready comes at 99% of the settled envelope or more, so COUNT = 8192 was kept.
+
 The planted fault ``regulator_resistor_long`` (RB drawn 78 um long) is aimed at
-``envelope_ripple``: in a run of the patched project at slow_cold before the CI run, ready came
-at 1.047 s with the envelope at 82% of its settled value, and the ripple after ready was 10.3%.
-RB drawn 65 um long (1.25 times) gave 0.806 s, 93% and 4.2% in the same kind of run, and was
-not kept as a fault.
+``envelope_ripple``. In the same CI run it gave a ripple after ready of 6.93%, 10.28% and
+5.94% at tt, slow_cold and fast_hot, with ready at 0.827, 1.047 and 0.661 s and the envelope
+at 88%, 82% and 91% of its settled value. Before it was chosen, RB drawn 65 um long (1.25
+times) gave 0.806 s, 93% and 4.2% at slow_cold, and 104 um (twice) gave no ready within the
+1.25 s run. Neither was kept as a fault.
 
 Results
 -------
 
-Figures from ``signoff sim signoff/algtick.toml model --corner X`` on the working tree of
+Figures from the ``model`` bench in the CI run on a clean clone of commit 8eeaf36 on
 2026-12-26, with pierce_amp, regulator, core_mirror and aux_amp extracted and bias_splitter
 and squarer from their schematics. The model figures are from the model, the transistor
 figures from the same run's search.
@@ -257,13 +307,13 @@ figures from the same run's search.
      - 357
    * - Difference
      - %
-     - 0.5272
-     - 0.3856
-     - 1.812
+     - 0.5229
+     - 0.3849
+     - 1.811
    * - Steady core current, model
      - nA
-     - 90.06
-     - 81.14
+     - 90.08
+     - 81.13
      - 102.1
    * - specific_current
      - nA
@@ -276,12 +326,12 @@ figures from the same run's search.
      - 539.9
      - 371.8
    * - slope (M1)
-     - 
+     -
      - 1.267
      - 1.194
      - 1.253
    * - dibl
-     - 
+     -
      - 0.008155
      - 0.006665
      - 0.01002
@@ -306,7 +356,7 @@ figures from the same run's search.
      - 1.115
      - 1.418
    * - servo_slope
-     - 
+     -
      - 1.254
      - 1.245
      - 1.368
@@ -316,12 +366,12 @@ figures from the same run's search.
      - -0.5497
      - 4.115
    * - slope (regulator)
-     - 
+     -
      - 2.541
      - 2
      - 3.632
    * - unit_count
-     - 
+     -
      - 2.34
      - 2.885
      - 1.598
@@ -334,7 +384,7 @@ figures from the same run's search.
      - fA
      - 1.06e+05
      - 1615
-     - 2.37e+06
+     - 2.373e+06
    * - r1
      - Mohm
      - 13.18
@@ -356,12 +406,12 @@ figures from the same run's search.
      - 32.62
      - 25.21
    * - ratio
-     - 
+     -
      - 8.043
      - 8.045
      - 7.997
    * - return_ratio
-     - 
+     -
      - 1.008
      - 1.007
      - 1.008
@@ -387,9 +437,9 @@ figures from the same run's search.
      - 14.54
    * - offset (squarer)
      - mV
-     - 0.1113
-     - 0.07108
-     - 0.1848
+     - -0.1113
+     - -0.07108
+     - -0.1848
    * - delay
      - us
      - 5.182
@@ -412,9 +462,9 @@ figures from the same run's search.
      - 0.03029
    * - Bench CPU time
      - s
-     - 223.8
-     - 243.7
-     - 224.4
+     - 225.3
+     - 248.1
+     - 229.9
 
 Known differences
 -----------------
@@ -427,7 +477,10 @@ few percent from zero to 1.2 times the steady amplitude but not the drawn values
 same slope sets how far ia moves with the current, unit_current is anchored at the steady
 step, where MA's drain voltage matters. In an earlier run of the bench at fast_hot with
 unit_current anchored at zero amplitude, the model's ia fell to a few U\ :sub:`T`, MA left
-saturation, and the model's amplitude was 12.3% above the transistors'.
+saturation, and the model's amplitude was 12.3% above the transistors'. The weighting leaves
+the model's core current at zero amplitude 5 to 7% below the transistors' (``regulator_curve.csv``
+of the ``model`` bench, and the regulator curve of ``doc/datasheet.rst``), so the model grows a
+little more slowly from the disturbance than the transistors would, and its ready_s errs late.
 
 The transistors' squarer delays its output by 7 to 8 us, about a quarter period. The model's
 first-order state cannot follow, because on a tone it does not settle between flips and its
