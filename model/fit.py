@@ -144,7 +144,17 @@ def amp_deck(settings, rest):
 # fits
 
 def _measured(name, values, minimum):
-    return measure._series(name, values, minimum)
+    try:
+        array = np.asarray(values, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise ValueError(f"{name}: not numeric ({error})") from None
+    if array.ndim != 1:
+        raise ValueError(f"{name}: expected one dimension, got shape {array.shape}")
+    if array.size < minimum:
+        raise ValueError(f"{name}: {array.size} points, at least {minimum} needed")
+    if not np.all(np.isfinite(array)):
+        raise ValueError(f"{name}: holds NaN or infinite values")
+    return array
 
 
 def _same_length(**arrays):

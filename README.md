@@ -125,10 +125,9 @@ extracted netlist alone:
 | aux_amp (335 um2) | aux_amp_setpoint, worst of its sweep | at most 400 mV | 291.6 | 357.5 | 206.5 | extracted |
 <!-- end of the generated results -->
 
-`.ci/run` on that clean clone, with HOME empty, passed in 26 minutes on 8 cores. Commits after
-it change the docs and their generated tables and curves, and replace a validation helper in
-`model/fit.py` by the one in `benches/measure.py` (the `startup` bench at tt gave the same
-figures after it). supply_current and startup_growth are judged at tt alone, as their locked
+`.ci/run` on that clean clone, with HOME empty, passed in 26 minutes on 8 cores. The commit
+after it changes only the docs, their generated tables and curves, and `signoff/pending`, from
+which the datasheet's entry was removed once the datasheet was written. supply_current and startup_growth are judged at tt alone, as their locked
 rows set. The start-up rows come from the Verilog-A model (`doc/model.rst`), whose parameters the `model`
 and `startup` benches fit at each corner from simulations of the extracted blocks. The model's
 steady amplitude is compared with the transistors' in the same run (`model_agreement`).
