@@ -1,26 +1,15 @@
 """Verilog-A model against the transistors: block fits at the corner, the model's steady
 amplitude, and the transistors' own from the same search."""
-import importlib.util
 import sys
 from pathlib import Path
 
-import search
-import spice
-
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "model"))
 
-
-def load(name, path):
-    specification = importlib.util.spec_from_file_location(name, path)
-    module = importlib.util.module_from_spec(specification)
-    specification.loader.exec_module(module)
-    return module
-
-
-# model/search.py shares its file name with benches/search.py, so both model modules are
-# loaded under names of their own
-fit = load("model_fit", ROOT / "model" / "fit.py")
-model_search = load("model_search", ROOT / "model" / "search.py")
+import amplitude_search  # noqa: E402
+import fit  # noqa: E402
+import search  # noqa: E402
+import spice  # noqa: E402
 
 # printed name, block, parameter and scale of every fitted parameter
 PARAMETERS = [
@@ -90,7 +79,7 @@ def main():
     spice.figure("squarer_model_delay_us", 1e6 * delay)
 
     # model, then transistors
-    steady = model_search.steady_amplitude(settings, parameters, settings["vdd"])
+    steady = amplitude_search.steady_amplitude(settings, parameters, settings["vdd"])
     spice.figure("model_gate_pp_mv", 1e3 * steady["gate_pp"])
     spice.figure("model_drive_ua", 1e6 * steady["drive_current"])
     spice.figure("model_core_steady_na", 1e9 * steady["core_current"])

@@ -1,6 +1,5 @@
 """Frequency pulling over the supply: the extracted amplifier's impedance at the model's steady
 state at each supply, and the frequency at which the crystal's arm resonates with it."""
-import importlib.util
 import math
 import sys
 
@@ -9,6 +8,11 @@ from scipy.optimize import brentq
 
 import measure
 import spice
+
+sys.path.insert(0, str(spice.ROOT / "model"))
+
+import amplitude_search  # noqa: E402
+import fit  # noqa: E402
 
 SUPPLIES = (1.1, 1.2, 1.3)
 WINDOW = 10
@@ -97,18 +101,6 @@ def pulling_ppm(frequencies):
 
 
 # model
-
-def load_model():
-    """model/fit.py, and model/search.py under a name of its own, because benches/ has a
-    search module too."""
-    sys.path.insert(0, str(spice.ROOT / "model"))
-    import fit
-
-    spec = importlib.util.spec_from_file_location("model_search", spice.ROOT / "model" / "search.py")
-    search = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(search)
-    return fit, search
-
 
 def model_state(result):
     """Gate amplitude, drive current and core current of the model's steady state."""
@@ -325,14 +317,13 @@ def amplifier_impedance(settings, state):
 
 def main():
     settings = spice.context()
-    fit, search = load_model()
     frequencies = []
     for vdd in SUPPLIES:
         name = label(vdd)
         local = dict(settings, vdd=vdd, dir=settings["dir"] / name)
         local["dir"].mkdir(exist_ok=True)
         parameters = fit.fit(local, squarer=False)
-        state = model_state(search.steady_amplitude(local, parameters, vdd))
+        state = model_state(amplitude_search.steady_amplitude(local, parameters, vdd))
         result = amplifier_impedance(local, state)
         frequencies.append(result["frequency"])
 

@@ -34,10 +34,13 @@ def context():
     }
 
 
-def preamble(settings, title):
+def preamble(settings, title, supply=None):
+    """Title, the corner's header and cells, the core and the crystal; with supply, the
+    header's vdd is replaced, so that a bench can run its blocks at another supply."""
     return "\n".join([
         f"* {title}",
         f".include {settings['header']}",
+        *([f".param vdd={supply:.6g}"] if supply is not None else []),
         f".include {settings['netlist']}",
         f".include {ROOT}/netlist/algtick_core.spice",
         f".include {ROOT}/benches/crystal.spice",

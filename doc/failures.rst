@@ -368,9 +368,11 @@ Clock-ready released after half its count on the model
    0.45 to 0.65 V that it reports as unknown. The model's comparator takes about a
    microsecond to cross mid-supply, so most of its rising edges were sampled inside the band
    and reached the counter as 0 to X and X to 1, which Verilog counts as two rising edges.
-   The transistor squarer's edges take about a nanosecond and were seldom caught in the band,
-   which is why ``steady`` (COUNT = 8) did not show it. The bridge now has one threshold at
-   half the supply, and the same run set ready 8222 cycles after the first toggle.
+   ``steady`` (COUNT = 8) uses the same bridge, but no figure of it counts the edges before
+   ready, so it could not show a double count. How often it happened there was not measured.
+   The bridge now has one threshold at half the supply, and the same run set ready 8222 cycles
+   after the first toggle. In the CI run of 8eeaf36, which has the new bridge, steady's figures
+   at tt differ from the run of ea83c69 in the fourth digit (supply 0.2365 against 0.2367 uA).
    Run: ``benches/startup.py``'s deck at tt with parameters typed in before the fit existed
    (scratch run, not kept).
 

@@ -176,8 +176,8 @@ weighted rms in ln(current) for the regulator.
 The steady-amplitude search
 ---------------------------
 
-model/search.py (``steady_amplitude``) finds the model's steady amplitude as the transistors'
-search does. The crystal's arm is replaced by a sinusoidal current at 32.768 kHz, and a
+model/amplitude_search.py (``steady_amplitude``) finds the model's steady amplitude as the
+transistors' search does. The crystal's arm is replaced by a sinusoidal current at 32.768 kHz, and a
 secant on the current finds -Re(V(xi - xo) / I) = 70 kohm. Each point runs in steps of 400
 periods, each from the last one's final state, until the DC of xi, xo and ia over the last 10
 periods moves by less than 0.2 mV and the negative resistance by less than 300 ohm between
@@ -277,7 +277,8 @@ The planted fault ``regulator_resistor_long`` (RB drawn 78 um long) is aimed at
 5.94% at tt, slow_cold and fast_hot, with ready at 0.827, 1.047 and 0.661 s and the envelope
 at 88%, 82% and 91% of its settled value. Before it was chosen, RB drawn 65 um long (1.25
 times) gave 0.806 s, 93% and 4.2% at slow_cold, and 104 um (twice) gave no ready within the
-1.25 s run. Neither was kept as a fault.
+1.25 s run (``startup`` at slow_cold on patched copies of commit a2a702b, not kept). Neither was
+kept as a fault.
 
 Results
 -------
@@ -478,9 +479,14 @@ same slope sets how far ia moves with the current, unit_current is anchored at t
 step, where MA's drain voltage matters. In an earlier run of the bench at fast_hot with
 unit_current anchored at zero amplitude, the model's ia fell to a few U\ :sub:`T`, MA left
 saturation, and the model's amplitude was 12.3% above the transistors'. The weighting leaves
-the model's core current at zero amplitude 5 to 7% below the transistors' (``regulator_curve.csv``
+the model's core current at zero amplitude 2 to 8% below the transistors' (``regulator_curve.csv``
 of the ``model`` bench, and the regulator curve of ``doc/datasheet.rst``), so the model grows a
 little more slowly from the disturbance than the transistors would, and its ready_s errs late.
+
+The search runs the model at 100 steps a period and ``startup`` at 64. A free run of the model
+with parameters typed in before the fit existed (a scratch deck, not kept) settled 2.8% lower
+at 64 steps and 0.5% lower at 32 than at 128, so the step alone can move an amplitude by a few
+percent, well inside the 15% of model_agreement.
 
 The transistors' squarer delays its output by 7 to 8 us, about a quarter period. The model's
 first-order state cannot follow, because on a tone it does not settle between flips and its

@@ -41,17 +41,8 @@ def va_defaults(module, path=VA):
 # decks
 
 def _block_preamble(settings, title):
-    """Title, the corner's header with the supply of settings["vdd"], the cells and the crystal."""
-    return "\n".join([
-        f"* {title}",
-        f".include {settings['header']}",
-        f".param vdd={settings['vdd']:.6g}",
-        f".include {settings['netlist']}",
-        f".include {ROOT}/netlist/algtick_core.spice",
-        f".include {ROOT}/benches/crystal.spice",
-        ".options rshunt=1e11",
-        "",
-    ])
+    """spice.preamble at the supply of settings["vdd"], with the shunts of the op decks."""
+    return spice.preamble(settings, title, supply=settings["vdd"]) + spice.SHUNT
 
 
 def _splitter(settings, start_node="vbps"):
@@ -144,17 +135,7 @@ def amp_deck(settings, rest):
 # fits
 
 def _measured(name, values, minimum):
-    try:
-        array = np.asarray(values, dtype=float)
-    except (TypeError, ValueError) as error:
-        raise ValueError(f"{name}: not numeric ({error})") from None
-    if array.ndim != 1:
-        raise ValueError(f"{name}: expected one dimension, got shape {array.shape}")
-    if array.size < minimum:
-        raise ValueError(f"{name}: {array.size} points, at least {minimum} needed")
-    if not np.all(np.isfinite(array)):
-        raise ValueError(f"{name}: holds NaN or infinite values")
-    return array
+    return measure._series(name, values, minimum)
 
 
 def _same_length(**arrays):

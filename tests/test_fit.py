@@ -1,21 +1,13 @@
-import importlib.util
 import math
+import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-
-
-def load(name, path):
-    specification = importlib.util.spec_from_file_location(name, path)
-    module = importlib.util.module_from_spec(specification)
-    specification.loader.exec_module(module)
-    return module
-
-
-fit = load("model_fit", ROOT / "model" / "fit.py")
+sys.path.insert(0, str(ROOT / "model"))
+import fit  # noqa: E402
 
 THERMAL = 0.02585
 FREQUENCY = 32768.0

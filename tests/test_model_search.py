@@ -1,21 +1,13 @@
-import importlib.util
 import math
+import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-
-
-def load(name, path):
-    specification = importlib.util.spec_from_file_location(name, path)
-    module = importlib.util.module_from_spec(specification)
-    specification.loader.exec_module(module)
-    return module
-
-
-model_search = load("model_search", ROOT / "model" / "search.py")
+sys.path.insert(0, str(ROOT / "model"))
+import amplitude_search  # noqa: E402
 
 FREQUENCY = 32768.0
 REACTANCE = -693.8e3
@@ -30,7 +22,7 @@ def rneg(current):
 
 
 class Driven:
-    """Stand-in for model_search.driven: xi - xo is the drive current through -rneg + j
+    """Stand-in for amplitude_search.driven: xi - xo is the drive current through -rneg + j
     REACTANCE, and ia steps toward 0.26 V by `ratio` a run."""
 
     def __init__(self, ratio=0.1):
@@ -53,9 +45,9 @@ class Driven:
 
 def test_search_finds_the_root(monkeypatch):
     driven = Driven()
-    monkeypatch.setattr(model_search, "driven", driven)
-    monkeypatch.setattr(model_search, "rest_state", lambda settings, parameters, vdd: dict(REST))
-    result = model_search.steady_amplitude({"corner": "tt"}, PARAMETERS, 1.2)
+    monkeypatch.setattr(amplitude_search, "driven", driven)
+    monkeypatch.setattr(amplitude_search, "rest_state", lambda settings, parameters, vdd: dict(REST))
+    result = amplitude_search.steady_amplitude({"corner": "tt"}, PARAMETERS, 1.2)
     assert result["drive_current"] == pytest.approx(ROOT_CURRENT, rel=0.01)
     assert abs(result["rneg"] - 70e3) < 1.5e3
     expected = 2 * abs(-rneg(result["drive_current"]) + 1j * REACTANCE) * result["drive_current"] / 3
@@ -73,16 +65,16 @@ def test_search_reports_nodes_that_never_settle(monkeypatch):
             waves["v(ia)"] = waves["v(ia)"] + shift
             return waves, final
 
-    monkeypatch.setattr(model_search, "driven", Drifting(ratio=1.0))
-    monkeypatch.setattr(model_search, "rest_state", lambda settings, parameters, vdd: dict(REST))
+    monkeypatch.setattr(amplitude_search, "driven", Drifting(ratio=1.0))
+    monkeypatch.setattr(amplitude_search, "rest_state", lambda settings, parameters, vdd: dict(REST))
     with pytest.raises(RuntimeError):
-        model_search.steady_amplitude({"corner": "tt"}, PARAMETERS, 1.2)
+        amplitude_search.steady_amplitude({"corner": "tt"}, PARAMETERS, 1.2)
 
 
 def test_core_current_of_the_mirror():
     mirror = dict(PARAMETERS["mirror"], sense=1e6)
-    current = model_search.core_current(mirror, 1.2, 0.76, 0.45)
+    current = amplitude_search.core_current(mirror, 1.2, 0.76, 0.45)
     expected = 8.0 * ((1.2 - 0.76 - 0.4) / 1e6 + 0.5e-9) * (1 - math.exp(-0.75 / 0.05))
     assert current == pytest.approx(expected)
     # xo at the rail leaves the output no headroom
-    assert model_search.core_current(mirror, 1.2, 0.76, 1.2) == pytest.approx(0.0, abs=1e-15)
+    assert amplitude_search.core_current(mirror, 1.2, 0.76, 1.2) == pytest.approx(0.0, abs=1e-15)

@@ -125,20 +125,21 @@ extracted netlist alone:
 | aux_amp (335 um2) | aux_amp_setpoint, worst of its sweep | at most 400 mV | 291.6 | 357.5 | 206.5 | extracted |
 <!-- end of the generated results -->
 
-`.ci/run` on that clean clone, with HOME empty, passed in 26 minutes on 8 cores. The commit
-after it changes only the docs, their generated tables and curves, and `signoff/pending`, from
-which the datasheet's entry was removed once the datasheet was written. supply_current and startup_growth are judged at tt alone, as their locked
-rows set. The start-up rows come from the Verilog-A model (`doc/model.rst`), whose parameters the `model`
-and `startup` benches fit at each corner from simulations of the extracted blocks. The model's
-steady amplitude is compared with the transistors' in the same run (`model_agreement`).
-pulling is a stretch row and gates nothing. The planted faults `filter_capacitor_half`
-(regulator_ringing at slow_cold), `regulator_resistor_long` (envelope_ripple on the model at
-slow_cold), `mirror_seven_units`, `mirror_gate_line_short` and `ready_on_rising_edge` are
-caught. The planted fault `no_start_current` is not caught, because the regulator starts from
-leakage at every corner without its start-up sink, so it stays listed as a miss.
-gate_minimum holds at fast_hot by 0.03 UT. The datasheet is `doc/datasheet.rst`, the six
-corner crossings are in `doc/crossings.rst`, the CPU time of each bench in `doc/cpu.rst`, and
-the layouts in `doc/layout.rst`.
+`.ci/run` on that clean clone, with HOME empty, passed in 26 minutes on 8 cores. The commits
+after it change the docs, their generated tables and curves, and `signoff/pending`, rename
+`model/search.py` to `model/amplitude_search.py`, and let `model/fit.py` use the input check
+and deck preamble of `benches/`. supply_current and startup_growth are judged at tt alone, as
+their locked rows set. The start-up rows come from the Verilog-A model (`doc/model.rst`), whose
+parameters the `model` and `startup` benches fit at each corner from simulations of the
+extracted blocks. The model's steady amplitude is compared with the transistors' in the same
+run (`model_agreement`). pulling is a stretch row and gates nothing. The planted faults
+`filter_capacitor_half` (regulator_ringing at slow_cold), `regulator_resistor_long`
+(envelope_ripple on the model at every corner), `mirror_seven_units`, `mirror_gate_line_short`
+and `ready_on_rising_edge` are caught. The planted fault `no_start_current` is not caught,
+because the regulator starts from leakage at every corner without its start-up sink, so it
+stays listed as a miss. gate_minimum holds at fast_hot by 0.03 UT. The datasheet is
+`doc/datasheet.rst`, the six corner crossings are in `doc/crossings.rst`, the CPU time of each
+bench in `doc/cpu.rst`, and the layouts in `doc/layout.rst`.
 
 ## Use
 
