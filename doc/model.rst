@@ -223,7 +223,7 @@ The envelope of xi is half its maximum less its minimum in each period. The benc
 ready_after_toggle_cycles checks that the co-simulation counts every edge once
 (``doc/failures.rst``, "Clock-ready released after half its count on the model"). The bench
 fails when ready does not rise, rises twice, or rises less than 50 ms before the end.
-In the CI run on a clean clone of commit 8eeaf36 on 2026-12-26 (blocks fitted on their
+In the CI run on a clean clone of commit d52680a on 2026-12-26 (blocks fitted on their
 extracted netlists, squarer and splitter on their schematics):
 
 .. list-table::
@@ -283,7 +283,7 @@ kept as a fault.
 Results
 -------
 
-Figures from the ``model`` bench in the CI run on a clean clone of commit 8eeaf36 on
+Figures from the ``model`` bench in the CI run on a clean clone of commit d52680a on
 2026-12-26, with pierce_amp, regulator, core_mirror and aux_amp extracted and bias_splitter
 and squarer from their schematics. The model figures are from the model, the transistor
 figures from the same run's search.
@@ -463,9 +463,9 @@ figures from the same run's search.
      - 0.03029
    * - Bench CPU time
      - s
-     - 225.3
-     - 248.1
-     - 229.9
+     - 215.9
+     - 241
+     - 231.1
 
 Known differences
 -----------------
