@@ -237,3 +237,10 @@ eased.
        gone from ``benches/spice.py``.
      - ``steady`` at the six crossings of ``make crossings``, every one with 16 clock
        cycles, recorded in ``doc/crossings.rst``.
+   * - S9
+     - The datasheet's start-up table gave the model's gate amplitude at the squarer's first
+       toggle as the circuit's.
+     - minor
+     - The row is withdrawn from the table and its generator; ``doc/model.rst`` keeps it as
+       a model figure.
+     - ``tests/test_datasheet.py``

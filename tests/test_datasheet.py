@@ -149,8 +149,8 @@ def test_garbled_envelope_fails(case):
 
 def test_startup_figure_missing_from_the_log_fails(case):
     log = case / "runs" / "algtick" / "spec" / "startup" / "fast_hot" / "command.log"
-    log.write_text(log.read_text().replace("first_toggle_gate_mv", "other_mv"))
-    with pytest.raises(datasheet.DatasheetError, match="prints no first_toggle_gate_mv"):
+    log.write_text(log.read_text().replace("relaxation_cycles", "other_cycles"))
+    with pytest.raises(datasheet.DatasheetError, match="prints no relaxation_cycles"):
         run(case)
 
 
@@ -224,6 +224,18 @@ def test_datasheet_parts_name_the_run(case):
     assert "the startup bench is not built yet" in opened
     assert "listed miss" in opened
     assert "the Verilog-A model is not built yet" in opened
+
+
+def test_startup_table_has_the_four_model_rows_and_no_first_toggle(case):
+    run(case)
+    startup = (case / "doc" / "startup.rst").read_text()
+    assert "(Verilog-A model)" in startup
+    labels = [line for line in startup.splitlines() if line.startswith("   * - ")]
+    assert labels == ["   * - Figure", "   * - Clock-ready after the 10 uV disturbance (s)",
+                      "   * - Envelope at ready, share of steady (%)", "   * - Envelope ripple after ready (%)",
+                      "   * - Relaxation cycles after ready"]
+    assert "     - 0.2333" in startup
+    assert "toggle" not in startup
 
 
 def test_curves_are_small_pictures(case):

@@ -27,8 +27,7 @@ MODEL_BENCHES = {"startup", "model", "pulling"}
 LOGIC_BENCHES = {"logic", "flow"}
 LAYOUT_BENCHES = {"rules"}
 
-STARTUP_FIGURES = ("ready_s", "ready_envelope_pct", "ripple_pct", "relaxation_cycles",
-                   "first_toggle_gate_mv")
+STARTUP_FIGURES = ("ready_s", "ready_envelope_pct", "ripple_pct", "relaxation_cycles")
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 FIGURE = re.compile(r"^(\w+) = (\S+)\s*$")
 EXTRACTED = re.compile(r"^\* \w+, extracted by ", re.M)
@@ -689,8 +688,7 @@ def startup_rst(run, figures):
     labels = [("ready_s", "Clock-ready after the 10 uV disturbance (s)"),
               ("ready_envelope_pct", "Envelope at ready, share of steady (%)"),
               ("ripple_pct", "Envelope ripple after ready (%)"),
-              ("relaxation_cycles", "Relaxation cycles after ready"),
-              ("first_toggle_gate_mv", "Gate amplitude at the squarer's first toggle, peak to peak (mV)")]
+              ("relaxation_cycles", "Relaxation cycles after ready")]
     lines += list_table(["Figure"] + list(CORNERS),
                         [[label] + [number(figures[corner][name]) for corner in CORNERS] for name, label in labels])
     lines += figure("datasheet/startup.png",
