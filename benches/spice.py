@@ -2,6 +2,7 @@
 import os
 import re
 import resource
+import shutil
 import subprocess
 from pathlib import Path
 
@@ -55,6 +56,20 @@ SHUNT = ".options rshunt=1e11\n"
 
 
 
+def clk_ready_model(settings, count):
+    """d_cosim model of clk_ready's COUNT build, copied into the bench's folder.
+
+    ngspice lower-cases sim_args, so a .vvp under a folder with capital letters is not found.
+    The copy is named by its lower-case file name alone, which ngspice opens in the folder
+    that it runs in.
+    """
+    build = ROOT / "build" / "logic" / f"clk_ready_{count}.vvp"
+    if not build.is_file():
+        raise RuntimeError(f"{build} is missing: make logic builds it")
+    shutil.copyfile(build, Path(settings["dir"]) / build.name)
+    return f'.model clk_ready_vvp{count} d_cosim simulation="ivlng" sim_args=["./{build.name}"]'
+
+
 def current_cpu():
     """The processor this process last ran on, from /proc/self/stat."""
     fields = Path("/proc/self/stat").read_text().rsplit(")", 1)[1].split()
@@ -92,7 +107,8 @@ def fatal_lines(log):
     An operating point that falls back to a transient stops after a few microseconds in a
     state that need not be a solution, so it voids the run. A singular matrix met while gmin
     or source stepping still completes is a warning only; if stepping fails, the fallback
-    to a transient follows and voids the run.
+    to a transient follows and voids the run. A co-simulation whose image was not opened runs
+    on with no logic, so it voids the run too.
     """
     fatal = []
     for line in log.splitlines():
@@ -101,7 +117,8 @@ def fatal_lines(log):
             continue
         if line.startswith("Warning: singular matrix"):
             continue
-        if re.search(r"\berror\b|timestep too small|singular matrix|aborted|transient op started", line, re.I):
+        if re.search(r"\berror\b|timestep too small|singular matrix|aborted|transient op started"
+                     r"|unable to open|mismatched xspice/co-simulator", line, re.I):
             fatal.append(line)
     return fatal
 

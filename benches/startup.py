@@ -41,8 +41,7 @@ def deck(settings, parameters):
         # a pulse, not a level from time zero: the registers leave X only on an edge of rst_n
         f"vrst rst_n 0 pwl(0 {vdd:.6g} 1u {vdd:.6g} 1.005u 0 {release:.6e} 0 {release + 5e-9:.6e} {vdd:.6g})",
         f"xlogic clk_sq rst_n ready vdd 0 clk_ready_count{COUNT}",
-        f'.model clk_ready_vvp{COUNT} d_cosim simulation="ivlng" '
-        f'sim_args=["{ROOT}/build/logic/clk_ready_{COUNT}.vvp"]',
+        spice.clk_ready_model(settings, COUNT),
     ]
     text = circuit.preamble(settings, "algtick model start-up from 10 uV")
     text += f".param vdd={vdd:.6g}\n"

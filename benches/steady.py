@@ -17,7 +17,7 @@ MEASURED = 16
 RESET_RELEASE = 1.5
 
 
-def logic_lines(count):
+def logic_lines(settings, count):
     """clk_ready from its COUNT build, reset by a pulse through a kit inverter.
 
     The reset is a pulse rather than a level from time zero, because the registers only
@@ -28,8 +28,7 @@ def logic_lines(count):
         "vrstb rst_b 0 pwl(0 0 1u 0 1.005u {vdd} %.6e {vdd} %.6e 0)" % (release, release + 5e-9),
         "xrstinv rst_n rst_b vdd 0 sg13g2_inv_1",
         f"xlogic clk_sq rst_n ready vdd 0 clk_ready_count{count}",
-        f'.model clk_ready_vvp{count} d_cosim simulation="ivlng" '
-        f'sim_args=["{spice.ROOT}/build/logic/clk_ready_{count}.vvp"]',
+        spice.clk_ready_model(settings, count),
     ]
 
 
@@ -38,7 +37,7 @@ def whole_circuit(settings, current, final, count, periods):
     deck = spice.preamble(settings, "algtick whole circuit at the steady amplitude")
     deck += f".include {spice.ROOT}/benches/clk_ready_cosim.spice\n"
     deck += search.testbench(settings, [f"xarm xi xo crystal_arm_preset vcm0={charge:.6e}"],
-                             logic_lines(count), clock_load=True)
+                             logic_lines(settings, count), clock_load=True)
     deck += "".join(f".ic v({node})={value:.6f}\n" for node, value in final.items())
     deck += ".options method=trap reltol=1e-4 abstol=1e-13 gmin=1e-15 itl4=100 chgtol=1e-16\n"
     step = spice.PERIOD / 400

@@ -398,3 +398,14 @@ Model's squarer inverted
    so the two clocks were half a period apart. The model now follows the transistors, and the fit
    fails if the transistors' polarity ever changes.
    Run: ``model`` at tt, ``signoff sim`` on the working tree before commit a2a702b.
+
+Clock-ready never ran from a folder with capital letters
+   ``steady`` and ``startup`` gave the path of clk_ready's Icarus build to d_cosim as an
+   absolute path. ngspice lower-cases sim_args, so from a clone under ``/tmp/CI_Run/Algtick``
+   the build was not found, the co-simulation ran with no logic, ready never rose, and both
+   benches failed at every corner. ``spice.clk_ready_model`` now copies the build into the
+   bench's folder and names it by its lower-case file name alone, and a log line of an image
+   that was not opened, or of a co-simulator with no ports, voids the run. ``growth`` is a
+   plain deck, whose sim_args signoff already rewrites to a copy in the run folder, and its
+   figure was unchanged (504.1 kohm).
+   Run: ``.ci/run`` on a clean clone of f330313 under ``/tmp/CI_Run/Algtick``, with HOME empty.

@@ -123,9 +123,49 @@ def test_run_fails_on_an_ngspice_error(tmp_path, deck, detail):
     ("Error: measure  late  when(WHEN) : out of interval\n", ["Error: measure  late  when(WHEN) : out of interval"]),
     ("doAnalyses: TRAN:  Timestep too small; time = 1e-3\n", ["doAnalyses: TRAN:  Timestep too small; time = 1e-3"]),
     ("singular matrix in the transient\n", ["singular matrix in the transient"]),
+    ("/tmp/ci_run/clk_ready_8.vvp: Unable to open input file.\n",
+     ["/tmp/ci_run/clk_ready_8.vvp: Unable to open input file."]),
+    ("Instance: a.xlogic.adut   Message: Warning: mismatched XSPICE/co-simulator input counts: 2/0.\n",
+     ["Instance: a.xlogic.adut   Message: Warning: mismatched XSPICE/co-simulator input counts: 2/0."]),
+    ("Reducing trtol to 1 for xspice 'A' devices\n", []),
 ])
 def test_fatal_lines(log, fatal):
     assert spice.fatal_lines(log) == fatal
+
+
+# clk_ready through d_cosim from a folder with capital letters
+
+COUNTER = """* clk_ready at COUNT = 8 on a 100 kHz clock, reset released at 2 us
+.param vdd=1.2
+.include {root}/benches/clk_ready_cosim.spice
+{model}
+vdd vdd 0 1.2
+vclk clk 0 pulse(0 1.2 1u 10n 10n 5u 10u)
+vrst rst 0 pwl(0 0 2u 0 2.01u 1.2)
+xlogic clk rst ready vdd 0 clk_ready_count8
+.control
+tran 0.1u 200u
+meas tran ready_s when v(ready)=0.6 rise=1
+.endc
+.end
+"""
+
+
+def test_clk_ready_runs_from_a_folder_with_capital_letters(tmp_path):
+    folder = tmp_path / "Run_Folder"
+    folder.mkdir()
+    settings = {"dir": folder}
+    model = spice.clk_ready_model(settings, 8)
+    assert (folder / "clk_ready_8.vvp").is_file()
+    log = spice.run(settings, "counter", COUNTER.format(root=spice.ROOT, model=model))
+    # rising edges from 11 us after the release, the 8th at 81 us, ready on the next falling edge
+    assert spice.values(log, ["ready_s"])["ready_s"] == pytest.approx(86e-6, abs=0.2e-6)
+
+
+def test_clk_ready_model_without_its_build_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(spice, "ROOT", tmp_path)
+    with pytest.raises(RuntimeError, match="clk_ready_8.vvp is missing"):
+        spice.clk_ready_model({"dir": tmp_path}, 8)
 
 
 
