@@ -126,8 +126,10 @@ extracted netlist alone:
 <!-- end of the generated results -->
 
 `.ci/run` on that clean clone, with HOME empty, passed in 26 minutes on 8 cores, with every
-figure the same as in the run of commit 8eeaf36 before it. The commits after it change only the
-docs, their generated tables and curves, the datasheet generator and its tests. supply_current and startup_growth are judged at tt
+figure the same as in the run of commit 8eeaf36 before it. The commits after it change the docs,
+their generated tables and curves, the datasheet generator and its tests, and how the steady and
+startup benches name clk_ready's Icarus build to ngspice, so that they run from a folder with
+capital letters (`doc/failures.rst`). supply_current and startup_growth are judged at tt
 alone, as their locked rows set. The start-up rows come from the Verilog-A model
 (`doc/model.rst`), whose parameters the `model` and `startup` benches fit at each corner from
 simulations of the extracted blocks. The model's steady amplitude is compared with the
