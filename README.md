@@ -129,7 +129,12 @@ extracted netlist alone:
 figure the same as in the run of commit 8eeaf36 before it. The commits after it change the docs,
 their generated tables and curves, the datasheet generator and its tests, and how the steady and
 startup benches name clk_ready's Icarus build to ngspice, so that they run from a folder with
-capital letters (`doc/failures.rst`). supply_current and startup_growth are judged at tt
+capital letters (`doc/failures.rst`). On a clean clone of 891024e, under a folder with capital
+letters and with HOME empty, `.ci/run` passed in 40 minutes on 8 cores with the same figures. It
+took 236 CPU-minutes in all (user and system time of the whole `.ci/run`), over the project's
+budget of 200, and every bench took about 1.5 times the CPU seconds of the run of d52680a.
+`doc/cpu.rst` records that later run, in which the 13 runs of the steady bench took 7178 s. The
+overrun is listed in `signoff/pending`. supply_current and startup_growth are judged at tt
 alone, as their locked rows set. The start-up rows come from the Verilog-A model
 (`doc/model.rst`), whose parameters the `model` and `startup` benches fit at each corner from
 simulations of the extracted blocks. The model's steady amplitude is compared with the
