@@ -130,11 +130,16 @@ figure the same as in the run of commit 8eeaf36 before it. The commits after it 
 their generated tables and curves, the datasheet generator and its tests, and how the steady and
 startup benches name clk_ready's Icarus build to ngspice, so that they run from a folder with
 capital letters (`doc/failures.rst`). On a clean clone of 891024e, under a folder with capital
-letters and with HOME empty, `.ci/run` passed in 40 minutes on 8 cores with the same figures. It
-took 236 CPU-minutes in all (user and system time of the whole `.ci/run`), over the project's
-budget of 200, and every bench took about 1.5 times the CPU seconds of the run of d52680a.
-`doc/cpu.rst` records that later run, in which the 13 runs of the steady bench took 7178 s. The
-overrun is listed in `signoff/pending`. supply_current and startup_growth are judged at tt
+letters and with HOME empty, `.ci/run` passed in 40 minutes on 8 cores. Every row on transistors
+and logic gave the figures above. The model's rows moved in the third or fourth digit
+(ready_envelope 99.75, 99.11 and 99.69 %, envelope_ripple 0.3335, 0.7534 and 0.3725 %,
+model_agreement 0.385 % and pulling 0.003615 ppm at slow_cold). The run of f330313, before the
+bench change, gave the same model_agreement and pulling, so the change does not cause the shift,
+whose cause was not looked into. The whole `.ci/run` took 236 CPU-minutes (user and system
+time), over the project's budget of 200. The benches alone took 12293 CPU seconds against 8008
+in the run of d52680a, from 1.2 to 2.0 times as much a bench. `doc/cpu.rst` records that later
+run, in which the 13 runs of the steady bench took 7178 s. The overrun is listed in
+`signoff/pending`. supply_current and startup_growth are judged at tt
 alone, as their locked rows set. The start-up rows come from the Verilog-A model
 (`doc/model.rst`), whose parameters the `model` and `startup` benches fit at each corner from
 simulations of the extracted blocks. The model's steady amplitude is compared with the
